@@ -1,0 +1,53 @@
+# altband-cascode-lna
+
+CONFIG := signoff/lna.toml
+BENCHES := sp noise compression stability stages function
+CORNERS := tt ss_hot ss_cold ff_cold
+VENV := build/venv
+PYTHON ?= /usr/bin/python3
+
+# CORNER takes a corner's name or its process (tt, ss, ff); VDD and TEMP override its supply and temperature
+CORNER ?=
+VDD ?=
+TEMP ?=
+corner_name = $(or $(filter $(CORNERS),$(CORNER)),$(if $(filter ss,$(CORNER)),$(if $(filter -%,$(TEMP)),ss_cold,ss_hot)),$(if $(filter ff,$(CORNER)),ff_cold),tt)
+corner_at = $(if $(VDD)$(TEMP),--at $(subst $(eval) ,$(comma),$(strip $(if $(VDD),vdd=$(VDD)) $(if $(TEMP),temp=$(TEMP)))))
+comma := ,
+
+.PHONY: typ corners mismatch test check layout model datasheet clean
+
+typ:
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+corners:
+ifeq ($(CORNER)$(VDD)$(TEMP),)
+	@for corner in $(CORNERS); do \
+	  for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
+	done
+	@$(MAKE) --no-print-directory mismatch
+else
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(corner_name) $(corner_at) || exit 1; done
+endif
+
+mismatch:
+	signoff sim $(CONFIG) sp --corner tt --samples 30
+
+$(VENV)/bin/python:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet scikit-rf
+
+test: $(VENV)/bin/python
+	tclsh tests/run.tcl
+	mkdir -p build/tests/twoport
+	cd build/tests/twoport && ngspice -b $(CURDIR)/tests/cases/active_twoport.sp > ngspice.log 2>&1
+	$(VENV)/bin/python tests/skrf_check.py tests/cases/attenuator_3db_*.s2p tests/cases/*stable*.s2p build/tests/twoport/active_twoport.s2p
+
+check: test
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"; cat signoff/pending
+
+layout model datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

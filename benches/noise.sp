@@ -1,0 +1,31 @@
+LNA noise figure from 0.7 to 4.2 GHz, 50 ohm source at 290 K
+.include ../circuits/inductor_q10.spice
+.include ../circuits/lna_core.spice
+.include ../circuits/lna.spice
+.options sparse
+
+Vdd vdd 0 {vdd}
+Vsrc src 0 dc 0 ac 1
+* Noiseless source: the post adds its noise at 290 K, because ngspice takes temp= on a
+* resistor instance as a rise above the circuit temperature
+Rsrc src in 50 noisy=0
+Xdut in out vdd 0 lna
+Rload out 0 50 noisy=0
+
+.control
+noise v(out) Vsrc lin 36 0.7e9 4.2e9
+setplot noise1
+wrdata inoise.txt inoise_spectrum
+
+ac lin 36 0.7e9 4.2e9
+let gain1 = mag(v(xdut.interstage) / v(xdut.xcore.xs1.g1))
+wrdata gain1.txt gain1
+
+* midpoint inductor shorted, for its share of the noise figure
+alter l.xdut.xlm.l1 1e-15
+alter r.xdut.xlm.r1 1e-3
+noise v(out) Vsrc lin 36 0.7e9 4.2e9
+setplot noise3
+wrdata inoise_lm_short.txt inoise_spectrum
+.endc
+.end

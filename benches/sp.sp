@@ -1,0 +1,42 @@
+LNA S-parameters from 0.7 to 4.2 GHz
+.include ../circuits/inductor_q10.spice
+.include ../circuits/lna_core.spice
+.include ../circuits/lna.spice
+
+Vdd vdd 0 {vdd}
+V1 in 0 dc 0 ac 1 portnum 1 z0 50
+V2 out 0 dc 0 ac 0 portnum 2 z0 50
+Xdut in out vdd 0 lna
+
+.control
+op
+let idd_ma = -i(vdd) * 1000
+echo "idd_ma = $&idd_ma"
+
+sp lin 36 0.7e9 4.2e9
+let s21 = db(S_2_1)
+let s11 = db(S_1_1)
+let s22 = db(S_2_2)
+let s21_min = vecmin(s21)
+let s11_max = vecmax(s11)
+let s22_max = vecmax(s22)
+let s21_2g4 = s21[17]
+let s21_4g2 = s21[35]
+echo "s21_min_db = $&s21_min"
+echo "s11_max_db = $&s11_max"
+echo "s22_max_db = $&s22_max"
+echo "s21_2g4_db = $&s21_2g4"
+echo "s21_4g2_db = $&s21_4g2"
+
+* stage-1 gain identity: with a matched input, A1 Rin equals RF1
+let zin = 50 * (1 + S_1_1[3]) / (1 - S_1_1[3])
+let rin = mag(zin)
+echo "rin_1g_ohm = $&rin"
+set rin_value = "$&rin"
+ac lin 1 1e9 1e9
+let a1 = mag(v(xdut.interstage) / v(xdut.xcore.xs1.g1))
+let a1_rin = a1 * $rin_value
+echo "a1_1g = $&a1"
+echo "a1_rin_1g_ohm = $&a1_rin"
+.endc
+.end

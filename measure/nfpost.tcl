@@ -1,0 +1,51 @@
+# Post step of the noise bench: noise figure over the band, its slope, and the midpoint inductor's share
+# Reads inoise.txt (as built), inoise_lm_short.txt (midpoint inductor shorted) and gain1.txt
+# (stage-1 gain from M1's gate) in $SIGNOFF_DIR, or in the folder given as the first argument.
+
+source [file join [file dirname [info script]] noise.tcl]
+
+set folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
+set options [dict merge {rs 50.0 sheet 48.0 finger_w 5.0 finger_l 0.15 fingers 40 gate_term 1} [lrange $argv 1 end]]
+set temp_k [expr {([info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : 27.0) + 273.15}]
+set rs [dict get $options rs]
+
+proc nf_curve {path rs gain rg temp_k use_gate} {
+    set curve {}
+    foreach pair [table::read_wrdata $path] {
+        lassign $pair freq density
+        set factor [noise::factor $density $rs]
+        if {$use_gate} {
+            set factor [expr {$factor + [noise::gate_resistance_term $rg $rs $temp_k [table::at $gain $freq]]}]
+        }
+        lappend curve [list $freq [noise::db $factor]]
+    }
+    return $curve
+}
+
+if {[catch {
+    set use_gate [dict get $options gate_term]
+    set rg [noise::gate_resistance [dict get $options sheet] [dict get $options finger_w] \
+        [dict get $options finger_l] [dict get $options fingers]]
+    set gain {}
+    if {$use_gate} { set gain [table::read_wrdata [file join $folder gain1.txt]] }
+    set built [nf_curve [file join $folder inoise.txt] $rs $gain $rg $temp_k $use_gate]
+    set worst -Inf
+    foreach pair $built { set worst [expr {max($worst, [lindex $pair 1])}] }
+    set nf_2g [table::at $built 2.0e9]
+    set nf_4g2 [table::at $built 4.2e9]
+    set shorted_file [file join $folder inoise_lm_short.txt]
+    if {[file exists $shorted_file]} {
+        set shorted [nf_curve $shorted_file $rs $gain $rg $temp_k $use_gate]
+        set lm_gain [expr {[table::at $shorted 4.2e9] - $nf_4g2}]
+    }
+} message]} {
+    puts stderr "nfpost: $message"
+    exit 1
+}
+
+puts [format "nf_max_db = %.4f" $worst]
+puts [format "nf_2g_db = %.4f" $nf_2g]
+puts [format "nf_4g2_db = %.4f" $nf_4g2]
+puts [format "nf_slope_db = %.4f" [expr {$nf_4g2 - $nf_2g}]]
+if {$use_gate} { puts [format "rg1_ohm = %.4f" $rg] }
+if {[info exists lm_gain]} { puts [format "nf_lm_gain_db = %.4f" $lm_gain] }
