@@ -14,7 +14,7 @@ corner_name = $(or $(filter $(CORNERS),$(CORNER)),$(if $(filter ss,$(CORNER)),$(
 corner_at = $(if $(VDD)$(TEMP),--at $(subst $(eval) ,$(comma),$(strip $(if $(VDD),vdd=$(VDD)) $(if $(TEMP),temp=$(TEMP)))))
 comma := ,
 
-.PHONY: typ corners mismatch test check layout model datasheet clean
+.PHONY: typ corners mismatch crossings test check layout model datasheet clean
 
 typ:
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -31,6 +31,14 @@ endif
 
 mismatch:
 	signoff sim $(CONFIG) sp --corner tt --samples 30
+
+# Outside CI: each block's shortest bench at the crossings of the ranges that the corners leave out
+CROSSINGS := ss_lowrc_hot ff_lowv_hot ff_highrc_cold
+crossings:
+	@for corner in $(CROSSINGS); do \
+	  for bench in stages function; do signoff sim crossings/lna_crossings.toml $$bench --corner $$corner || exit 1; done; \
+	  signoff sim crossings/lna_crossings.toml sp --corner $$corner --samples 0 || exit 1; \
+	done
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)

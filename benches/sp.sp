@@ -13,6 +13,16 @@ op
 let idd_ma = -i(vdd) * 1000
 echo "idd_ma = $&idd_ma"
 
+* headroom of the RF devices at the operating point
+let m1 = @m.xdut.xcore.xs1.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xs1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let m2 = @m.xdut.xcore.xs1.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xs1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let m3 = @m.xdut.xcore.xs2.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xs2.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let headroom = min(m1, min(m2, m3))
+echo "m1_margin_v = $&m1"
+echo "m2_margin_v = $&m2"
+echo "m3_margin_v = $&m3"
+echo "headroom_v = $&headroom"
+
 sp lin 36 0.7e9 4.2e9
 let s21 = db(S_2_1)
 let s11 = db(S_1_1)

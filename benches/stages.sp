@@ -36,11 +36,13 @@ Cterm3 s2_in3 t3 1n
 Rterm3 t3 0 50
 Rload3 rfout3 0 50
 
-* midpoint capacitances: the inductor opened for AC with its DC path kept, one node driven at a time
+* midpoint capacitances, each node driven with the other held at AC ground and the inductor
+* opened for AC with its DC path kept, so the damping resistor's conductance stays out of Im(Y)
 X4 rfin4 s1_out4 s2_in4 rfout4 lm_a4 lm_b4 vdd 0 lna_core
 Lopen4 lm_a4 lm_x4 1
 Rdc4 lm_x4 lm_b4 {2*3.14159265*4e9*lm_midpoint/10}
 Ia4 0 lm_a4 dc 0 ac 1
+Cac4 lm_b4 0 1u
 Rterm4 rfin4 0 50
 Cterm4 s1_out4 t4 1n
 Rterm4b t4 0 50
@@ -49,6 +51,7 @@ X5 rfin5 s1_out5 s2_in5 rfout5 lm_a5 lm_b5 vdd 0 lna_core
 Lopen5 lm_a5 lm_x5 1
 Rdc5 lm_x5 lm_b5 {2*3.14159265*4e9*lm_midpoint/10}
 Ib5 0 lm_b5 dc 0 ac 1
+Cac5 lm_a5 0 1u
 Rterm5 rfin5 0 50
 Cterm5 s1_out5 t5 1n
 Rterm5b t5 0 50
@@ -98,8 +101,10 @@ echo "c2_ff = $&c2_ff"
 echo "lm_formula_nh = $&lm_formula_nh"
 echo "lm_used_nh = $&lm_used_nh"
 
-* midpoint current transfer, i(lm_a to lm_b) over gm1 v(M1 gate), against its value at 0.1 GHz
-let t_built = i(vlm1) / v(x1.xs1.g1)
+* midpoint current transfer: the current through LM and its damping resistor together, over
+* v(M1 gate), against its value at 0.1 GHz
+let r_damp = @r.x1.xrdamp.rsky130_fd_pr__res_generic_po[resistance]
+let t_built = (i(vlm1) + (v(lm_a1) - v(lm_b1)) / r_damp) / v(x1.xs1.g1)
 let t_short = i(vlm3) / v(x3.xs1.g1)
 let alpha = t_built / t_built[0]
 let alpha_short = t_short / t_short[0]

@@ -10,17 +10,14 @@ Xbias iref1 iref2 iref3 vdd vss lna_bias
 Xdist iref1 iref2 iref3 vg1 vg2 vg3 vdd vss lna_bias_dist
 
 * midpoint damping
+* 33 ohm across LM holds the midpoint current transfer within 45 degrees at ff_cold
 XRdamp lm_a lm_b sky130_fd_pr__res_generic_po w=6 l=4.1
-* 33 ohm across LM, holds the midpoint current transfer within 45 degrees
 
 * wire loads
-Cw_rfin rfin vss 30f
-* estimate, pad route to CIN
+* estimate, top-metal inductor ports
 Cw_lm_a lm_a vss 20f
-* estimate, top-metal inductor port
 Cw_lm_b lm_b vss 20f
-* estimate, top-metal inductor port
-Cw_rfout rfout vss 30f
 * estimate, COUT to the output port
+Cw_rfout rfout vss 30f
 
 .ends lna_core

@@ -1,11 +1,19 @@
 # Post step of the noise bench: noise figure over the band, its slope, and the midpoint inductor's share
 # Reads inoise.txt (as built), inoise_lm_short.txt (midpoint inductor shorted) and gain1.txt
-# (stage-1 gain from M1's gate) in $SIGNOFF_DIR, or in the folder given as the first argument.
+# (stage-1 gain from M1's gate) in $SIGNOFF_DIR, or in the folder given.
+# usage: tclsh measure/nfpost.tcl [folder DIR] [fingers N finger_w UM finger_l UM sheet OHM] [gate_term 0|1]
 
 source [file join [file dirname [info script]] noise.tcl]
 
-set folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-set options [dict merge {rs 50.0 sheet 48.0 finger_w 5.0 finger_l 0.15 fingers 40 gate_term 1} [lrange $argv 1 end]]
+if {[llength $argv] % 2} { puts stderr "nfpost: options come in pairs"; exit 2 }
+set defaults [dict create rs 50.0 sheet 48.0 finger_w 5.0 finger_l 0.15 fingers 40 gate_term 1 \
+    folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]]
+set options [dict merge $defaults $argv]
+foreach key [dict keys $options] {
+    if {![dict exists $defaults $key]} { puts stderr "nfpost: unknown option $key"; exit 2 }
+}
+set folder [dict get $options folder]
+if {$folder eq ""} { puts stderr "nfpost: no folder and no SIGNOFF_DIR"; exit 2 }
 set temp_k [expr {([info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : 27.0) + 273.15}]
 set rs [dict get $options rs]
 
