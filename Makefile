@@ -16,17 +16,18 @@ comma := ,
 
 .PHONY: typ corners mismatch crossings test check layout model datasheet clean
 
+# Every bench runs even after a missed row; the exit status says whether any missed
 typ:
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
 
 corners:
 ifeq ($(CORNER)$(VDD)$(TEMP),)
-	@for corner in $(CORNERS); do \
-	  for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
-	done
-	@$(MAKE) --no-print-directory mismatch
+	@status=0; for corner in $(CORNERS); do \
+	  for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $$corner || status=1; done; \
+	done; \
+	$(MAKE) --no-print-directory mismatch || status=1; exit $$status
 else
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(corner_name) $(corner_at) || exit 1; done
+	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(corner_name) $(corner_at) || status=1; done; exit $$status
 endif
 
 mismatch:
@@ -35,10 +36,10 @@ mismatch:
 # Outside CI: each block's shortest bench at the crossings of the ranges that the corners leave out
 CROSSINGS := ss_lowrc_hot ff_lowv_hot ff_highrc_cold
 crossings:
-	@for corner in $(CROSSINGS); do \
-	  for bench in stages function; do signoff sim crossings/lna_crossings.toml $$bench --corner $$corner || exit 1; done; \
-	  signoff sim crossings/lna_crossings.toml sp --corner $$corner --samples 0 || exit 1; \
-	done
+	@status=0; for corner in $(CROSSINGS); do \
+	  for bench in stages function; do signoff sim crossings/lna_crossings.toml $$bench --corner $$corner || status=1; done; \
+	  signoff sim crossings/lna_crossings.toml sp --corner $$corner --samples 0 || status=1; \
+	done; exit $$status
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)

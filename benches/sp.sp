@@ -23,6 +23,29 @@ echo "m2_margin_v = $&m2"
 echo "m3_margin_v = $&m3"
 echo "headroom_v = $&headroom"
 
+* replicas against the RF devices: drain voltage and current ratio, 20 by design
+let id1 = @m.xdut.xcore.xs1.xm1.msky130_fd_pr__nfet_01v8[id]
+let id1r = @m.xdut.xcore.xdist.xm1r_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xdist.xm1r_2.msky130_fd_pr__nfet_01v8[id]
+let id1r = id1r + @m.xdut.xcore.xdist.xm1r_3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xdist.xm1r_4.msky130_fd_pr__nfet_01v8[id]
+let id3 = @m.xdut.xcore.xs2.xm3.msky130_fd_pr__nfet_01v8[id]
+let id3r = @m.xdut.xcore.xdist.xm3r_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xdist.xm3r_2.msky130_fd_pr__nfet_01v8[id]
+let ratio1 = id1 / id1r
+let ratio3 = id3 / id3r
+let vds1 = @m.xdut.xcore.xs1.xm1.msky130_fd_pr__nfet_01v8[vds]
+let vds1r = @m.xdut.xcore.xdist.xm1r_1.msky130_fd_pr__nfet_01v8[vds]
+let vds3 = @m.xdut.xcore.xs2.xm3.msky130_fd_pr__nfet_01v8[vds]
+let vds3r = @m.xdut.xcore.xdist.xm3r_1.msky130_fd_pr__nfet_01v8[vds]
+let id1_ma = id1 * 1000
+let id3_ma = id3 * 1000
+echo "id1_ma = $&id1_ma"
+echo "id3_ma = $&id3_ma"
+echo "replica1_ratio = $&ratio1"
+echo "replica3_ratio = $&ratio3"
+echo "vds1_v = $&vds1"
+echo "vds1_replica_v = $&vds1r"
+echo "vds3_v = $&vds3"
+echo "vds3_replica_v = $&vds3r"
+
 sp lin 36 0.7e9 4.2e9
 let s21 = db(S_2_1)
 let s11 = db(S_1_1)

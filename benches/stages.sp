@@ -13,8 +13,7 @@ X1 in1 s1_out1 s2_in1 rfout1 lm_a1 lm_b1 vdd 0 lna_core
 Vlm1 lm_a1 lm_x1 0
 Xlm1 lm_x1 lm_b1 inductor_q10 l={lm_midpoint}
 Cblock1 s1_out1 out1 1n
-Cterm1 s2_in1 t1 1n
-Rterm1 t1 0 50
+Rterm1 s2_in1 0 50
 Rload1 rfout1 0 50
 
 * stage 2 alone, stage 1 idle and terminated
@@ -32,8 +31,7 @@ V6 out3 0 dc 0 ac 0 portnum 6 z0 50
 X3 in3 s1_out3 s2_in3 rfout3 lm_a3 lm_b3 vdd 0 lna_core
 Vlm3 lm_a3 lm_b3 0
 Cblock3 s1_out3 out3 1n
-Cterm3 s2_in3 t3 1n
-Rterm3 t3 0 50
+Rterm3 s2_in3 0 50
 Rload3 rfout3 0 50
 
 * midpoint capacitances, each node driven with the other held at AC ground and the inductor
@@ -44,6 +42,7 @@ Rdc4 lm_x4 lm_b4 {2*3.14159265*4e9*lm_midpoint/10}
 Ia4 0 lm_a4 dc 0 ac 1
 Cac4 lm_b4 0 1u
 Rterm4 rfin4 0 50
+Rterm4c s2_in4 0 50
 Cterm4 s1_out4 t4 1n
 Rterm4b t4 0 50
 Rload4 rfout4 0 50
@@ -53,6 +52,7 @@ Rdc5 lm_x5 lm_b5 {2*3.14159265*4e9*lm_midpoint/10}
 Ib5 0 lm_b5 dc 0 ac 1
 Cac5 lm_a5 0 1u
 Rterm5 rfin5 0 50
+Rterm5c s2_in5 0 50
 Cterm5 s1_out5 t5 1n
 Rterm5b t5 0 50
 Rload5 rfout5 0 50

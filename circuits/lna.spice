@@ -1,5 +1,5 @@
 * lna: the core with its midpoint inductor, the interstage joined
-.param lm_midpoint = 5.6n
+.param lm_midpoint = 8.33n
 
 .subckt lna rfin rfout vdd vss
 Xcore rfin interstage interstage rfout lm_a lm_b vdd vss lna_core

@@ -6,18 +6,16 @@ XM1R_1 m1d g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd
 XM1R_2 m1d g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM1R_3 m1d g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM1R_4 m1d g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 205 ohm, 20 x the DC drop across LM with XRdamp (9.9 ohm)
-XRLM m1d m2s sky130_fd_pr__res_generic_po w=2 l=8.25
+* 27 ohm, 20 x the DC drop across LM with XRdamp (1.4 ohm)
+XRLM m1d m2s sky130_fd_pr__res_generic_po w=2 l=1.1
 * 1:20 of M2, one copy per 20 fingers of M2
 XM2R_1 iref1 vg2 m2s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM2R_2 iref1 vg2 m2s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2R_3 iref1 vg2 m2s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2R_4 iref1 vg2 m2s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * The divider lifts the stack top about 0.28 V above VGS1, near M2's drain, so XM2R copies M2's VDS.
-* 28.8 kohm
-XRG1 iref1 g1 vss sky130_fd_pr__res_high_po w=0.69 l=60
-* 85 kohm, 9.6 uA
-XRB1 g1 vss vss sky130_fd_pr__res_high_po w=0.69 l=180
+* 7.2 kohm; the divider also carries the charge of the stage-1 gate feed at start-up
+XRG1 iref1 g1 vss sky130_fd_pr__res_high_po w=0.69 l=15
+* 21 kohm, 39 uA
+XRB1 g1 vss vss sky130_fd_pr__res_high_po w=0.69 l=45
 
 * cascode gate
 * 1:80 of M2 at its 15 uA/um, M2's source level

@@ -10,8 +10,9 @@ Xbias iref1 iref2 iref3 vdd vss lna_bias
 Xdist iref1 iref2 iref3 vg1 vg2 vg3 vdd vss lna_bias_dist
 
 * midpoint damping
-* 33 ohm across LM holds the midpoint current transfer within 45 degrees at ff_cold
-XRdamp lm_a lm_b sky130_fd_pr__res_generic_po w=6 l=4.1
+* 1.5 ohm across LM. Any larger value costs noise and input match, because the formula puts
+* the midpoint current transfer near -C2/C1 at 4 GHz; see doc/failures.rst.
+XRdamp lm_a lm_b sky130_fd_pr__res_generic_po w=40 l=1.25
 
 * wire loads
 * estimate, top-metal inductor ports

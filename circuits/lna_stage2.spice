@@ -3,8 +3,8 @@
 * input coupling and gate bias
 * 8 pF, 28 ohm at 0.7 GHz, bottom plate on s2_in
 XCC gate s2_in sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-* 10 kohm feed, 2 MHz corner with CC
-XRG vg3 gate vss sky130_fd_pr__res_high_po w=1 l=30
+* 3 kohm feed; 10 kohm charging CF2 through the stage's gain held start-up near 10 us
+XRG vg3 gate vss sky130_fd_pr__res_high_po w=1 l=8
 * 15 ohm gate stopper. With RF2 this large the feedback no longer damps the
 * Cgd loop: with 5 ohm, K of the stage falls to 0.7 near 10 GHz at ff_cold.
 XRS gate g3 sky130_fd_pr__res_generic_po w=10 l=3
