@@ -19,25 +19,26 @@ that made them; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt` on t
      - The midpoint inductor resonates with C1 alone, because M2's source sits near 1/gm2; inside the RF1 loop
        the lagging current transfer turns the feedback regenerative.
      - serious
-     - LM keeps the formula's value (5.6 nH from C1 = 712 fF and C2 = 471 fF, stages tt). A 33 ohm
-       res_generic_po across lm_a and lm_b in lna_core damps it. Undamped, stage 1 reached S11 = +1.3 dB and
-       K = 0.1 (stage-1 harness, tt).
-     - stages bench at every corner: alpha at 1, 2.4, 3.1 and 4.2 GHz (-20.5 degrees at 4.2 GHz at tt), K of
-       stage 1 with LM as built (k1_min, a locked row) and with LM shorted (k1_lm_short_min).
+     - LM keeps the formula's value (8.33 nH from C1 = 550 fF and C2 = 289 fF, stages tt). A res_generic_po
+       across lm_a and lm_b in lna_core damps it; 1.5 ohm was chosen because every larger value cost noise
+       and input match (case C1). Undamped, stage 1 reached S11 = +1.3 dB and K = 0.1 (stage-1 harness, tt).
+     - stages bench at every corner: alpha at 1, 2.4, 3.1 and 4.2 GHz (-10.1 degrees at 4.2 GHz at tt, -7.4 at
+       ff_cold), K of stage 1 with LM as built (k1_min, a locked row: 1.056 at tt, 1.095 at ff_cold) and with
+       LM shorted (k1_lm_short_min).
    * - R2
      - The stage-1 gain budget broke the shunt-feedback identity A1 = RF1/RS - 1.
      - serious
      - Budgets redone from Rin = (RF + RL)/(1 + gm RL) and A = (gm RF - 1) RL/(RF + RL). The sp bench prints
-       A1 Rin at 1 GHz. It reads 185 ohm against RF1 = 240 ohm, which the two equations predict (181 ohm)
-       because gm1 RL1 is only 3.8 and the input is not matched at the top of the band. The identity holds
-       only for gm1 RL1 much greater than 1.
+       A1 Rin at 1 GHz. It reads 183.5 ohm against RF1 = 230 ohm, which the two equations predict
+       (182.5 ohm with gm1 = 80 mS and RL1 = 64.5 ohm): A1 Rin equals RF1 only where gm1 RL1 is much greater
+       than 1, and here it is 5.2.
      - sp tt (a1_1g, rin_1g_ohm, a1_rin_1g_ohm)
    * - R3
      - No interstage DC block: M3's gate sat at M2's drain and drew several times its current.
      - serious
      - CC is inside lna_stage2 with the vg3 feed on the gate side; the stage benches terminate s1_out through
        DC blocks of their own.
-     - function tt: M3's gate 0.8953 V against vg3 0.8955 V, supply 17.34 mA.
+     - function tt: M3's gate 0.8955 V against vg3 0.8955 V, supply 17.20 mA.
    * - R4
      - Stage-1 headroom ignored how constant gm moves the current.
      - serious
@@ -75,8 +76,8 @@ that made them; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt` on t
      - minor at tt
      - M1's replica is a cascode with a scaled resistor for the midpoint's DC drop, and M3's replica sits under
        cascodes that hold its drain near M3's.
-     - sp tt: ratio 20.17 for M1 (VDS 0.284 V against 0.275 V) and 20.54 for M3 (VDS 0.916 V against 0.854 V);
-       M3's is 2.7 % off its target and listed.
+     - sp tt: ratio 19.85 for M1 (VDS 0.273 V against 0.281 V) and 20.54 for M3 (VDS 0.916 V against 0.854 V);
+       M3's is 2.7 % off its target and listed in signoff/pending.
    * - R10
      - A noisy load in .noise adds 0.1 to 0.2 dB; CIN's bottom plate loads the input.
      - minor
@@ -88,19 +89,23 @@ that made them; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt` on t
      - The damping that stage 1 needs stops LM from resonating, and no row notices.
      - serious
      - The case held. The project's row lm_benefit asks NF at 4.2 GHz with LM shorted to exceed NF as built by
-       0.1 dB; it reads -0.85 dB (noise tt), so LM as damped costs noise. Listed in signoff/pending.
+       0.1 dB; it reads -0.06 dB (noise tt) with 1.5 ohm of damping, and -0.12, -0.70 and -1.9 dB with 3, 20
+       and 50 ohm. With M2's source near 1/gm2 the formula puts the current transfer near -C2/C1 at 4 GHz, so
+       the inductor inverts the midpoint current instead of peaking it. Still open, listed in
+       signoff/pending.
      - noise tt (nf_lm_gain_db)
    * - C2
      - Stage 1 needs about 1.75 V at the slow, low-resistance, hot, 1.62 V crossing.
      - serious
      - The case held in part. The bias raises stage 1's current there by 10 to 14 %, not 57 %, because
-       res_generic_po rises with temperature, and RD1 was cut to 76 ohm, so vg2 has a window of about 1.43 to
-       1.52 V there. The headroom row guards it at every corner.
+       res_generic_po rises with temperature. Stage 1 now uses M2 of 40 fingers and RD1 = 125 ohm at 6.7 mA,
+       and the headroom row reads 0.157 V at tt and at least 0.106 V at every corner (ss_cold). A 1 mA rise in stage 1
+       gained 0.2 dB of noise figure but took the ss_hot headroom to 0.039 V, so it was not kept.
      - sp at every corner (headroom_v); make crossings (ss_lowrc_hot)
    * - C3
      - The noise figure row left out M1's gate resistance.
      - serious
      - The noise post adds (Rg/Rs)(T/T0)((2 + A1)/(1 + A1))^2 to F at every frequency, with Rg from the drawn
        finger geometry (80 fingers of 5 um by 0.15 um, 48 ohm/sq, contacted at both ends: 1.67 ohm) and A1
-       from the same run. It adds about 0.06 to F at tt.
+       from the same run. It adds about 0.05 to F at tt.
      - noise at every corner (rg1_ohm); tests noise-gate-resistance and noise-gate-term

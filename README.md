@@ -29,23 +29,18 @@ rfin-CIN-+--|| M1
 lna_bias (beta multiplier, start-up) --iref1..3--> lna_bias_dist (replicas, feeds) --vg1 vg2 vg3-->
 ```
 
-## Pins
-
-| Pin | Direction | Meaning |
-|---|---|---|
-| rfin | input | RF input, 50 ohm, AC coupled |
-| rfout | output | RF output into 50 ohm, AC coupled |
-| vdd | supply | 1.62 to 1.98 V |
-| vss | ground | substrate and ground |
-| lm_a, lm_b | analog | midpoint inductor ports of lna_core (M1 drain, M2 source), on the core's edge |
-| s1_out, s2_in | analog | interstage ports of lna_core, joined in lna |
-
 ## Results
 
 The table is the sign-off tool's own, written into this file by `tclsh doc/results.tcl` from the run named in
 its first line. Every figure in it comes from the schematic (transistors with estimated wire loads); no layout
-is drawn yet. Noise figures are small-signal estimates from .noise with M1's gate resistance added by hand
-(doc/design_review.rst, case C3).
+is drawn yet. Noise figures are small-signal estimates from .noise, with the noise of M1's gate resistance
+added from its finger geometry (doc/design_review.rst, case C3).
+
+This is a first cut. The amplifier works at every corner (gain, power, start-up, stability, compression), but
+the noise figure is about 1 dB over its limit, S11 misses at the slow corners, and the midpoint inductor gives
+no noise benefit in this stage: sized by the formula, it inverts the midpoint current at 4 GHz instead of
+peaking it, so the damping resistor across it is 1.5 ohm and the inductor is nearly shorted. The reasons and
+the attempts are in doc/failures.rst.
 
 <!-- results: made by doc/results.tcl from the sign-off run; do not edit by hand -->
 <!-- end of results -->
@@ -73,6 +68,17 @@ then the pending list). `make layout`, `make model` and `make datasheet` are not
 - ngspice 45, with the SKY130A PDK under $PDK_ROOT (signoff loads its models).
 - tclsh 8.6 with tcllib and tcltest, for the measurement code under measure/ and its tests.
 - Python 3 with venv; `make test` installs scikit-rf from PyPI into build/venv for the cross-check.
+
+## Pins
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| rfin | input | RF input, 50 ohm, AC coupled |
+| rfout | output | RF output into 50 ohm, AC coupled |
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | substrate and ground |
+| lm_a, lm_b | analog | midpoint inductor ports of lna_core (M1 drain, M2 source), on the core's edge |
+| s1_out, s2_in | analog | interstage ports of lna_core, joined in lna |
 
 ## Layout of the repository
 
