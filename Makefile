@@ -51,8 +51,10 @@ test: $(VENV)/bin/python
 	cd build/tests/twoport && ngspice -b $(CURDIR)/tests/cases/active_twoport.sp > ngspice.log 2>&1
 	$(VENV)/bin/python tests/skrf_check.py tests/cases/attenuator_3db_*.s2p tests/cases/*stable*.s2p build/tests/twoport/active_twoport.s2p
 
+# The cross-check also reads the amplifier's own Touchstone files from the sign-off run
 check: test
 	signoff run $(CONFIG)
+	$(VENV)/bin/python tests/skrf_check.py build/signoff/lna/spec/stability/*/lna.s2p
 	@echo "signoff/pending:"; cat signoff/pending
 
 layout model datasheet:

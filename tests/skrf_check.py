@@ -40,6 +40,10 @@ def main(paths):
     if not paths:
         print("skrf_check: no Touchstone file given", file=sys.stderr)
         return 2
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        print(f"skrf_check: missing {', '.join(missing)}", file=sys.stderr)
+        return 1
     worst = 0.0
     for path in paths:
         ours = tcl_figures(path)
@@ -49,7 +53,7 @@ def main(paths):
             return 1
         error = float(np.max(np.abs(ours - theirs)))
         worst = max(worst, error)
-        print(f"{path.name}: {len(ours)} points, greatest difference in K or |delta| {error:.3g}")
+        print(f"{path.parent.name}/{path.name}: {len(ours)} points, greatest difference in K or |delta| {error:.3g}")
     print(f"scikit-rf {skrf.__version__}: greatest difference {worst:.3g} against {TOLERANCE:g}")
     return 0 if worst <= TOLERANCE else 1
 
