@@ -97,10 +97,10 @@ that made them; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt` on t
    * - C2
      - Stage 1 needs about 1.75 V at the slow, low-resistance, hot, 1.62 V crossing.
      - serious
-     - The case held in part. The bias raises stage 1's current there by 10 to 14 %, not 57 %, because
-       res_generic_po rises with temperature. Stage 1 now uses M2 of 40 fingers and RD1 = 125 ohm at 6.7 mA,
-       and the headroom row reads 0.157 V at tt and at least 0.106 V at every corner (ss_cold). A 1 mA rise in stage 1
-       gained 0.2 dB of noise figure but took the ss_hot headroom to 0.039 V, so it was not kept.
+     - The case held. At that crossing stage 1 runs at 9.1 mA against 6.7 mA at tt, and M2 keeps only 0.020 V
+       over VDSAT (make crossings, doc/crossings.rst). The project's headroom row reads 0.157 V at tt and at
+       least 0.106 V at every locked corner. A 1 mA rise in stage 1 gained 0.2 dB of noise figure but took the
+       ss_hot headroom to 0.039 V, so it was not kept. Still open, listed in signoff/pending.
      - sp at every corner (headroom_v); make crossings (ss_lowrc_hot)
    * - C3
      - The noise figure row left out M1's gate resistance.
