@@ -1,10 +1,11 @@
 * lna: the core with its midpoint inductor, the interstage joined
+* LM from L = (C1 + C2)/(w^2 C1 C2) at 4 GHz with C1 and C2 at tt, as the stages bench prints them
 .param lm_midpoint = 8.33n
 
 .subckt lna rfin rfout vdd vss
 Xcore rfin interstage interstage rfout lm_a lm_b vdd vss lna_core
 Xlm lm_a lm_b inductor_q10 l={lm_midpoint}
-* from L = (C1 + C2)/(w^2 C1 C2) at 4 GHz, C1 and C2 printed by the stages bench
-Cw_interstage interstage vss 30f
+
 * estimate, s1_out to s2_in at the level above
+Cw_interstage interstage vss 30f
 .ends lna

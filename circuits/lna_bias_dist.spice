@@ -18,11 +18,11 @@ XRG1 iref1 g1 vss sky130_fd_pr__res_high_po w=0.69 l=15
 XRB1 g1 vss vss sky130_fd_pr__res_high_po w=0.69 l=45
 
 * cascode gate
-* 1:80 of M2 at its 15 uA/um, M2's source level
+* one 5 um unit at 75 uA; with XRL2 and XRD2 it sets vg2, and so M1's VDS
 XM2G iref2 iref2 s2g vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 840 ohm, 80 x the DC drop across LM
+* 840 ohm; with XRD2 it places vg2
 XRL2 s2g p2g sky130_fd_pr__res_generic_po w=1 l=16.5
-* 4.0 kohm, VDS1 near 0.3 V at 75 uA
+* 4.0 kohm, M1's VDS near 0.27 V at tt
 XRD2 p2g vss sky130_fd_pr__res_generic_po w=1 l=78
 
 * M3 replica held at M3's drain
