@@ -11,8 +11,7 @@ CORNER ?=
 VDD ?=
 TEMP ?=
 corner_name = $(or $(filter $(CORNERS),$(CORNER)),$(if $(filter ss,$(CORNER)),$(if $(filter -%,$(TEMP)),ss_cold,ss_hot)),$(if $(filter ff,$(CORNER)),ff_cold),tt)
-corner_at = $(if $(VDD)$(TEMP),--at $(subst $(eval) ,$(comma),$(strip $(if $(VDD),vdd=$(VDD)) $(if $(TEMP),temp=$(TEMP)))))
-comma := ,
+corner_at = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 .PHONY: typ corners mismatch crossings test check layout model datasheet clean
 
