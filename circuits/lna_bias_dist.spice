@@ -30,12 +30,15 @@ XRD2 p2g vss sky130_fd_pr__res_generic_po w=1 l=78
 XM3R_1 d3 g3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM3R_2 d3 g3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * The cascode's gate sits on vdd, so d3 follows vdd as M3's drain does.
-* five copies, VGS near 0.95 V puts d3 near M3's drain at tt
+* eight copies at 12.5 uA/um; their VGS puts d3 within 40 mV of M3's drain at tt
 XMC3_1 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMC3_2 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMC3_3 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMC3_4 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMC3_5 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMC3_6 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMC3_7 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMC3_8 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 14.7 kohm, room for XMC3
 XRG3 iref3 g3 vss sky130_fd_pr__res_high_po w=0.69 l=30
 * 47.6 kohm, 19 uA

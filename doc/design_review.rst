@@ -76,8 +76,9 @@ that made them; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt` on t
      - minor at tt
      - M1's replica is a cascode with a scaled resistor for the midpoint's DC drop, and M3's replica sits under
        cascodes that hold its drain near M3's.
-     - sp tt: ratio 19.85 for M1 (VDS 0.273 V against 0.281 V) and 20.54 for M3 (VDS 0.916 V against 0.854 V);
-       M3's is 2.7 % off its target and listed in signoff/pending.
+     - sp tt: ratio 19.85 for M1 (VDS 0.273 V against 0.281 V) and 20.34 for M3 (VDS 0.924 V against 0.885 V).
+       With five cascode copies M3's ratio was 20.54, 2.7 % off, so the copies went to eight. Over the
+       corners M3's ratio still reaches 21.6 (ss_cold), which belongs to closing the corners.
    * - R10
      - A noisy load in .noise adds 0.1 to 0.2 dB; CIN's bottom plate loads the input.
      - minor
