@@ -38,7 +38,7 @@ that made them; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt` on t
      - serious
      - CC is inside lna_stage2 with the vg3 feed on the gate side; the stage benches terminate s1_out through
        DC blocks of their own.
-     - function tt: M3's gate 0.8955 V against vg3 0.8955 V, supply 17.20 mA.
+     - function tt: M3's gate 0.8938 V against vg3 0.8938 V, supply 17.12 mA.
    * - R4
      - Stage-1 headroom ignored how constant gm moves the current.
      - serious
