@@ -43,28 +43,28 @@ peaking it, so the damping resistor across it is 1.5 ohm and the inductor is nea
 the attempts are in doc/failures.rst.
 
 <!-- results: made by doc/results.tcl from the sign-off run; do not edit by hand -->
-From `signoff run signoff/lna.toml` on commit 7a39fbd, 2026-12-23 23:46 UTC, verdict OPEN.
+From `signoff run signoff/lna.toml` on commit 61831b1, 2026-12-23 23:50 UTC, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21, least from 0.7 to 4.2 GHz, transistors | at least 12 | 13.108 | dB | ss_hot | 13.108 | 13.895 | met on the schematic |
-| S21, least from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at least 12 | 13.162 | dB | tt sample 26 | 13.162 | 13.707 | met on the schematic |
-| noise figure, greatest from 0.7 to 4.2 GHz, 50 ohm source at 290 K, small-signal estimate from .noise, transistors | at most 4.5 | 6.1605 | dB | ss_hot | 4.6651 | 6.1605 | missed on the schematic |
+| S21, least from 0.7 to 4.2 GHz, transistors | at least 12 | 13.099 | dB | ss_hot | 13.099 | 13.88 | met on the schematic |
+| S21, least from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at least 12 | 13.154 | dB | tt sample 26 | 13.154 | 13.694 | met on the schematic |
+| noise figure, greatest from 0.7 to 4.2 GHz, 50 ohm source at 290 K, small-signal estimate from .noise, transistors | at most 4.5 | 6.1616 | dB | ss_hot | 4.666 | 6.1616 | missed on the schematic |
 | noise figure at 4.2 GHz less that at 2 GHz, small-signal estimate from .noise, transistors | at most 0.8 | 0.74 | dB | tt | 0.74 | 0.74 | met on the schematic |
-| S11, greatest from 0.7 to 4.2 GHz, transistors | at most -6 | -4.415 | dB | ss_hot | -7.6988 | -4.415 | missed on the schematic |
-| input 1 dB compression at 2.4 GHz, transient, transistors | at least -22 | -18.666 | dBm | ss_cold | -18.666 | -15.614 | met on the schematic |
-| Rollett K, least from 10 MHz to 20 GHz, transistors | at least 1 | 11.436 |  | ss_cold | 11.436 | 13.749 | met on the schematic |
-| \|delta\|, greatest from 10 MHz to 20 GHz, transistors | at most 1 | 0.99414 |  | ff_cold | 0.98882 | 0.99414 | met on the schematic |
-| supply power after start-up, from a transient, transistors | at most 34 | 30.968 | mW | tt | 30.968 | 30.968 | met on the schematic |
-| transient gain at 2.4 GHz after power-up, typical, transistors | at least 12 | 15.268 | dB | tt | 15.268 | 15.268 | met on the schematic |
-| transient gain at 2.4 GHz after power-up, every corner, transistors | at least 12 | 15.087 | dB | ff_cold | 15.087 | 16.119 | met on the schematic |
-| time from the end of the supply ramp until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 5.2498 | us | ss_hot ramp_us=1 | 0 | 5.2498 | met on the schematic |
+| S11, greatest from 0.7 to 4.2 GHz, transistors | at most -6 | -4.4156 | dB | ss_hot | -7.6985 | -4.4156 | missed on the schematic |
+| input 1 dB compression at 2.4 GHz, transient, transistors | at least -22 | -18.703 | dBm | ss_cold | -18.703 | -15.713 | met on the schematic |
+| Rollett K, least from 10 MHz to 20 GHz, transistors | at least 1 | 11.445 |  | ss_cold | 11.445 | 13.686 | met on the schematic |
+| \|delta\|, greatest from 10 MHz to 20 GHz, transistors | at most 1 | 0.99414 |  | ff_cold | 0.98881 | 0.99414 | met on the schematic |
+| supply power after start-up, from a transient, transistors | at most 34 | 30.811 | mW | tt | 30.811 | 30.811 | met on the schematic |
+| transient gain at 2.4 GHz after power-up, typical, transistors | at least 12 | 15.253 | dB | tt | 15.253 | 15.253 | met on the schematic |
+| transient gain at 2.4 GHz after power-up, every corner, transistors | at least 12 | 15.109 | dB | ff_cold | 15.109 | 16.103 | met on the schematic |
+| time from the end of the supply ramp until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 5.2444 | us | ss_hot ramp_us=1 | 0 | 5.2444 | met on the schematic |
 | Rollett K of the input stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.0041 |  | ss_hot | 1.0041 | 1.0948 | met on the schematic |
-| Rollett K of the output stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.3257 |  | ff_cold | 1.3257 | 1.4286 | met on the schematic |
+| Rollett K of the output stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.3221 |  | ff_cold | 1.3221 | 1.4288 | met on the schematic |
 | cascade noise figure from chain correlation matrices against .noise, greatest difference at 2 and 4.2 GHz | at most 0.3 |  | dB |  |  |  | not measured |
 | Verilog-A model's S21 at 2.4 GHz against the transistors, typical | at most 0.5 |  | dB |  |  |  | not measured |
 | IIP3 at 2.4 GHz, two-tone on the Verilog-A model | at least -10 |  | dBm |  |  |  | not measured (stretch) |
-| noise figure at 4.2 GHz, small-signal estimate from .noise, typical, transistors | at most 3.5 | 5.4255 | dB | tt | 5.4255 | 5.4255 | missed on the schematic (stretch) |
+| noise figure at 4.2 GHz, small-signal estimate from .noise, typical, transistors | at most 3.5 | 5.4265 | dB | tt | 5.4265 | 5.4265 | missed on the schematic (stretch) |
 | noise figure at 4.2 GHz with the midpoint inductor shorted, less that as built, transistors | at least 0.1 | -0.0612 | dB | tt | -0.0612 | -0.0612 | missed on the schematic |
 | least VDS - VDSAT of M1, M2 and M3 at the operating point, transistors | at least 0.1 | 0.10586 | V | ss_cold | 0.10586 | 0.15846 | met on the schematic |
 <!-- end of results -->
