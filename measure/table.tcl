@@ -5,21 +5,21 @@ namespace eval table {}
 # Reads ngspice wrdata output of real vectors: returns {x y} pairs of the first vector
 proc table::read_wrdata {path} {
     set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
     set pairs {}
     set number 0
-    foreach line [split [read $channel] \n] {
+    foreach line $lines {
         incr number
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0} continue
-        if {[llength $words] < 2} { close $channel; error "$path:$number: expected two numbers" }
         lassign $words x y
-        if {![string is double -strict $x] || ![string is double -strict $y]} {
-            close $channel
+        if {[llength $words] < 2 || ![string is double -strict $x] || ![string is double -strict $y]} {
             error "$path:$number: '$line' is not a pair of numbers"
         }
         lappend pairs [list $x $y]
     }
-    close $channel
     if {[llength $pairs] == 0} { error "$path: no data" }
     return $pairs
 }

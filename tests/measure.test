@@ -124,7 +124,7 @@ test noise-outside {a point outside the sweep fails} -body {
 test noise-attenuator {ngspice .noise on a matched 3 dB attenuator reads 3.0 dB within 0.05 dB} -constraints ngspice -body {
     set folder [makeDirectory attenuator_noise]
     set log [exec sh -c "cd $folder && ngspice -b [case attenuator_noise.sp] 2>&1"]
-    set output [exec tclsh [file join $root measure nfpost.tcl] folder $folder gate_term 0]
+    set output [exec tclsh [file join $root measure nfpost.tcl] folder $folder gate_term 0 lm_short 0]
     regexp {nf_max_db = (\S+)} $output -> worst
     regexp {nf_2g_db = (\S+)} $output -> at_2g
     expr {abs($worst - 3.0) <= 0.05 && abs($at_2g - 3.0) <= 0.05}
@@ -137,10 +137,20 @@ test noise-attenuator-hot {the same attenuator at 85 C reads 1 + (L - 1) T/T0, 3
     close $channel
     set path [makeFile $deck attenuator_noise_hot.sp $folder]
     exec sh -c "cd $folder && ngspice -b $path 2>&1"
-    set output [exec tclsh [file join $root measure nfpost.tcl] folder $folder gate_term 0]
+    set output [exec tclsh [file join $root measure nfpost.tcl] folder $folder gate_term 0 lm_short 0]
     regexp {nf_max_db = (\S+)} $output -> worst
     expr {abs($worst - 10 * log10(1 + (pow(10, 0.3) - 1) * 358.15 / 290)) <= 0.01}
 } -result 1
+
+test noise-post-missing {the post fails when the shorted-inductor run is missing} -constraints ngspice -body {
+    set folder [makeDirectory attenuator_noise_alone]
+    exec sh -c "cd $folder && ngspice -b [case attenuator_noise.sp] 2>&1"
+    exec tclsh [file join $root measure nfpost.tcl] folder $folder gate_term 0
+} -returnCodes error -match glob -result {*inoise_lm_short.txt*}
+
+test noise-post-fingers {the gate term without a finger count is refused} -body {
+    exec tclsh [file join $root measure nfpost.tcl] folder [pwd]
+} -returnCodes error -match glob -result {*needs M1's finger count*}
 
 test noise-garbled {an unparsed noise line fails} -body {
     set path [makeFile "7e8 1e-9\n8e8 x\n" garbled_noise.txt]
