@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it (findings R1 to R10), and a
-second reading of the plan and the specification added three cases (C1 to C3). The table gives each failing
-case, its severity, the fix or the reason for none, and the test or run that covers it. Figures name the run
-that made them; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt` on the commit that carries this file.
+Before any design work the plan was read against the specification for faults that a worked case can show
+(findings R1 to R10), and a second reading of the plan added three cases (C1 to C3). The table gives each
+failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures name
+the run that made them; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt` on the commit that carries
+this file, and "harness" a scratch testbench of one block that is not kept in the repository.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +51,7 @@ that made them; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt` on t
      - Compression had no margin at ss_cold.
      - serious
      - Stage 2 is fed with a constant-gm current plus a VGS/R current from lna_bias. Its corner spread is
-       still wider than planned (8.2 mA at ss_cold to 11.6 mA at ff_cold, bias harness).
+       still wider than planned: 7.5 mA at ss_cold to 10.6 mA at ff_cold against 9.0 mA at tt (sp).
      - compression at every corner (p1db, a locked row)
    * - R6
      - The start-up row could pass a stuck core.

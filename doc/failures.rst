@@ -1,15 +1,17 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures name the bench
-and corner that gave them.
+Each entry is a failure met while building the first cut, with its cause and the fix. A figure marked
+"harness" comes from a scratch testbench of one block (ideal gate bias, a modelled load), which is not kept in
+the repository. The other figures name the project's bench and corner, run on the circuits as they stood at
+that step; the current figures are in the README's table.
 
 Stage-1 transconductance short of its budget
 --------------------------------------------
 M1 was first drawn as 40 fingers of 5 um (200 um) at 6 mA, from a planned gm1 of 75 mS. The kit's nfet_01v8 at
 l = 0.15 um and 30 uA/um sits at a VGS of about 0.88 V with gm/Id near 9, so gm1 came out at 55 mS, the match
-needed a higher load and A1 fell to 1.85 (stage-1 harness, tt). M1 is now 80 fingers (400 um) at 7 mA, which
-gives 84 mS, and M2 was made the same size so that its replica copies it exactly.
+needed a higher load and A1 fell to 1.85 (stage-1 harness, tt). M1 is now 80 fingers (400 um) at 6.7 mA, which
+gives 80 mS, with four 5 um replica units at 1:20.
 
 Noise figure above its limit
 ----------------------------
