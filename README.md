@@ -43,7 +43,7 @@ peaking it, so the damping resistor across it is 1.5 ohm and the inductor is nea
 the attempts are in doc/failures.rst.
 
 <!-- results: made by doc/results.tcl from the sign-off run; do not edit by hand -->
-From `signoff run signoff/lna.toml` on commit 61831b1, 2026-12-23 23:50 UTC, verdict OPEN.
+From `signoff run signoff/lna.toml` on commit c03df04, 2026-12-23 23:52 UTC, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
