@@ -13,20 +13,20 @@ TEMP ?=
 corner_name = $(or $(filter $(CORNERS),$(CORNER)),$(if $(filter ss,$(CORNER)),$(if $(filter -%,$(TEMP)),ss_cold,ss_hot)),$(if $(filter ff,$(CORNER)),ff_cold),tt)
 corner_at = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
+# Every bench of a corner runs even after a missed row; status says whether any missed
+run_benches = for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(1) || status=1; done
+
 .PHONY: typ corners mismatch crossings test check layout model datasheet clean
 
-# Every bench runs even after a missed row; the exit status says whether any missed
 typ:
-	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; exit $$status
+	@status=0; $(call run_benches,tt); exit $$status
 
 corners:
 ifeq ($(CORNER)$(VDD)$(TEMP),)
-	@status=0; for corner in $(CORNERS); do \
-	  for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $$corner || status=1; done; \
-	done; \
+	@status=0; for corner in $(CORNERS); do $(call run_benches,$$corner); done; \
 	$(MAKE) --no-print-directory mismatch || status=1; exit $$status
 else
-	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(corner_name) $(corner_at) || status=1; done; exit $$status
+	@status=0; $(call run_benches,$(corner_name) $(corner_at)); exit $$status
 endif
 
 mismatch:

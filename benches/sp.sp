@@ -14,9 +14,12 @@ let idd_ma = -i(vdd) * 1000
 echo "idd_ma = $&idd_ma"
 
 * headroom of the RF devices at the operating point
-let m1 = @m.xdut.xcore.xs1.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xs1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m2 = @m.xdut.xcore.xs1.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xs1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let m3 = @m.xdut.xcore.xs2.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xs2.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let vds1 = @m.xdut.xcore.xs1.xm1.msky130_fd_pr__nfet_01v8[vds]
+let vds2 = @m.xdut.xcore.xs1.xm2.msky130_fd_pr__nfet_01v8[vds]
+let vds3 = @m.xdut.xcore.xs2.xm3.msky130_fd_pr__nfet_01v8[vds]
+let m1 = vds1 - @m.xdut.xcore.xs1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let m2 = vds2 - @m.xdut.xcore.xs1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let m3 = vds3 - @m.xdut.xcore.xs2.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 let headroom = min(m1, min(m2, m3))
 echo "m1_margin_v = $&m1"
 echo "m2_margin_v = $&m2"
@@ -31,9 +34,7 @@ let id3 = @m.xdut.xcore.xs2.xm3.msky130_fd_pr__nfet_01v8[id]
 let id3r = @m.xdut.xcore.xdist.xm3r_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xdist.xm3r_2.msky130_fd_pr__nfet_01v8[id]
 let ratio1 = id1 / id1r
 let ratio3 = id3 / id3r
-let vds1 = @m.xdut.xcore.xs1.xm1.msky130_fd_pr__nfet_01v8[vds]
 let vds1r = @m.xdut.xcore.xdist.xm1r_1.msky130_fd_pr__nfet_01v8[vds]
-let vds3 = @m.xdut.xcore.xs2.xm3.msky130_fd_pr__nfet_01v8[vds]
 let vds3r = @m.xdut.xcore.xdist.xm3r_1.msky130_fd_pr__nfet_01v8[vds]
 let id1_ma = id1 * 1000
 let id3_ma = id3 * 1000

@@ -4,6 +4,7 @@ LNA stages alone: stability, midpoint capacitances and current transfer
 .include ../circuits/lna.spice
 
 Vdd vdd 0 {vdd}
+.param r_lm = {2*3.14159265*4e9*lm_midpoint/10}
 Vlm lm_value 0 {lm_midpoint}
 
 * stage 1 with the midpoint inductor, s1_out through the bench's own DC block
@@ -38,7 +39,7 @@ Rload3 rfout3 0 50
 * opened for AC with its DC path kept, so the damping resistor's conductance stays out of Im(Y)
 X4 rfin4 s1_out4 s2_in4 rfout4 lm_a4 lm_b4 vdd 0 lna_core
 Lopen4 lm_a4 lm_x4 1
-Rdc4 lm_x4 lm_b4 {2*3.14159265*4e9*lm_midpoint/10}
+Rdc4 lm_x4 lm_b4 {r_lm}
 Ia4 0 lm_a4 dc 0 ac 1
 Cac4 lm_b4 0 1u
 Rterm4 rfin4 0 50
@@ -48,7 +49,7 @@ Rterm4b t4 0 50
 Rload4 rfout4 0 50
 X5 rfin5 s1_out5 s2_in5 rfout5 lm_a5 lm_b5 vdd 0 lna_core
 Lopen5 lm_a5 lm_x5 1
-Rdc5 lm_x5 lm_b5 {2*3.14159265*4e9*lm_midpoint/10}
+Rdc5 lm_x5 lm_b5 {r_lm}
 Ib5 0 lm_b5 dc 0 ac 1
 Cac5 lm_a5 0 1u
 Rterm5 rfin5 0 50
