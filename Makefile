@@ -1,20 +1,26 @@
 # altband-cascode-lna
 
 CONFIG := signoff/lna.toml
+SCHEMATIC := signoff/lna_schematic.toml
 BENCHES := sp noise compression stability stages function
-CORNERS := tt ss_hot ss_cold ff_cold
+SCHEMATIC_BENCHES := op budget midpoint
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+CROSSINGS := ss_lowrc_hot ff_lowv_hot ff_highrc_cold
 VENV := build/venv
 PYTHON ?= /usr/bin/python3
 
-# CORNER takes a corner's name or its process (tt, ss, ff); VDD and TEMP override its supply and temperature
+# CORNER takes a corner's name or its process (tt, ss, ff); VDD and TEMP override its supply and temperature.
+# A negative TEMP picks the cold corner of ss or ff, any other the hot one.
 CORNER ?=
 VDD ?=
 TEMP ?=
-corner_name = $(or $(filter $(CORNERS),$(CORNER)),$(if $(filter ss,$(CORNER)),$(if $(filter -%,$(TEMP)),ss_cold,ss_hot)),$(if $(filter ff,$(CORNER)),ff_cold),tt)
+cold = $(filter -%,$(TEMP))
+corner_name = $(or $(filter $(CORNERS),$(CORNER)),$(if $(filter ss,$(CORNER)),$(if $(cold),ss_cold,ss_hot)),$(if $(filter ff,$(CORNER)),$(if $(cold),ff_cold,$(if $(TEMP),ff_hot,ff_cold))),tt)
 corner_at = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 # Every bench of a corner runs even after a missed row; status says whether any missed
-run_benches = for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(1) || status=1; done
+run_benches = signoff sim $(CONFIG) $(BENCHES) --corner $(1) || status=1; \
+	signoff sim $(SCHEMATIC) $(SCHEMATIC_BENCHES) --corner $(1) || status=1
 
 .PHONY: typ corners mismatch crossings test check layout model datasheet clean
 
@@ -30,14 +36,18 @@ else
 endif
 
 mismatch:
-	signoff sim $(CONFIG) sp --corner tt --samples 30
+	@status=0; signoff sim $(CONFIG) sp --corner tt --samples 30 || status=1; \
+	signoff sim $(CONFIG) stages --corner ss_hot --samples 30 || status=1; exit $$status
 
-# Outside CI: each block's shortest bench at the crossings of the ranges that the corners leave out
-CROSSINGS := ss_lowrc_hot ff_lowv_hot ff_highrc_cold
+# Outside CI: every bench at the crossings of the ranges that the corners leave out
 crossings:
 	@status=0; for corner in $(CROSSINGS); do \
-	  for bench in stages function; do signoff sim crossings/lna_crossings.toml $$bench --corner $$corner || status=1; done; \
-	  signoff sim crossings/lna_crossings.toml sp --corner $$corner --samples 0 || status=1; \
+	  signoff sim signoff/crossings/lna_crossings.toml $(BENCHES) --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner || status=1; \
+	done; \
+	for corner in ss_lowrc_hot ff_lowv_hot; do \
+	  signoff sim signoff/crossings/lna_schematic_crossings.toml $(SCHEMATIC_BENCHES) --corner $$corner \
+	    --out build/crossings/schematic_$$corner || status=1; \
 	done; exit $$status
 
 $(VENV)/bin/python:
@@ -50,11 +60,14 @@ test: $(VENV)/bin/python
 	cd build/tests/twoport && ngspice -b $(CURDIR)/tests/cases/active_twoport.sp > ngspice.log 2>&1
 	$(VENV)/bin/python tests/skrf_check.py tests/cases/attenuator_3db_*.s2p tests/cases/*stable*.s2p build/tests/twoport/active_twoport.s2p
 
-# The cross-check also reads the amplifier's own Touchstone files from the sign-off run
+# Every configuration in signoff/, whole; the cross-check also reads the amplifier's own Touchstone files
 check: test
-	signoff run $(CONFIG)
-	$(VENV)/bin/python tests/skrf_check.py build/signoff/lna/spec/stability/*/lna.s2p
-	@echo "signoff/pending:"; cat signoff/pending
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	$(VENV)/bin/python tests/skrf_check.py build/signoff/lna/spec/stability/*/lna.s2p || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 layout model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1

@@ -22,7 +22,7 @@ Xdut in out vdd 0 lna
 Rload out 0 50
 
 .control
-save v(emf) v(out) v(vdd) i(vdd) v(xdut.xcore.xs2.g3) v(xdut.xcore.vg3)
+save v(emf) v(out) v(vdd) i(vdd)
 let t_ramp = @vramp[dc] * 1e-6
 let t_tone = t_ramp + @vsettle[dc] * 1e-6
 let t_stop = t_tone + 12.5e-9
@@ -37,10 +37,6 @@ meas tran supply find v(vdd) at=$&t_tone
 let power = idd_final * supply * 1000
 echo "idd_ma = $&idd_ma"
 echo "power_mw = $&power"
-meas tran vgate3 find v(xdut.xcore.xs2.g3) at=$&t_tone
-meas tran vbias3 find v(xdut.xcore.vg3) at=$&t_tone
-echo "vgate3_v = $&vgate3"
-echo "vg3_v = $&vbias3"
 
 * start-up time from the end of the ramp, only where the amplifier started
 let deviation = abs(idd - idd_final) / idd_final

@@ -17,8 +17,10 @@ noise v(out) Vsrc lin 36 0.7e9 4.2e9
 setplot noise1
 wrdata inoise.txt inoise_spectrum
 
+* Stage-1 gain for the gate-resistance term, from the input port rather than M1's gate, because
+* the drawn core keeps only its ports. It reads a little low, so the term reads a little high.
 ac lin 36 0.7e9 4.2e9
-let gain1 = mag(v(xdut.interstage) / v(xdut.xcore.xs1.g1))
+let gain1 = mag(v(xdut.interstage) / v(in))
 wrdata gain1.txt gain1
 
 * midpoint inductor shorted, for its share of the noise figure

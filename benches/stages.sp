@@ -1,4 +1,4 @@
-LNA stages alone: stability, midpoint capacitances and current transfer
+LNA stages alone: stability and midpoint capacitances
 .include ../circuits/inductor_q10.spice
 .include ../circuits/lna_core.spice
 .include ../circuits/lna.spice
@@ -102,36 +102,5 @@ echo "c2_ff = $&c2_ff"
 echo "lm_formula_nh = $&lm_formula_nh"
 echo "lm_used_nh = $&lm_used_nh"
 
-* midpoint current transfer: the current through LM and its damping resistor together, over
-* v(M1 gate), against its value at 0.1 GHz
-let r_damp = @r.x1.xrdamp.rsky130_fd_pr__res_generic_po[resistance]
-let t_built = (i(vlm1) + (v(lm_a1) - v(lm_b1)) / r_damp) / v(x1.xs1.g1)
-let t_short = i(vlm3) / v(x3.xs1.g1)
-let alpha = t_built / t_built[0]
-let alpha_short = t_short / t_short[0]
-let alpha_mag = mag(alpha)
-let alpha_deg = 180 / 3.14159265 * cph(alpha)
-let alpha_short_mag = mag(alpha_short)
-let alpha_short_deg = 180 / 3.14159265 * cph(alpha_short)
-let a = alpha_mag[9]
-let b = alpha_deg[9]
-echo "alpha_1g = $&a"
-echo "alpha_1g_deg = $&b"
-let a = alpha_mag[23]
-let b = alpha_deg[23]
-echo "alpha_2g4 = $&a"
-echo "alpha_2g4_deg = $&b"
-let a = alpha_mag[30]
-let b = alpha_deg[30]
-echo "alpha_3g1 = $&a"
-echo "alpha_3g1_deg = $&b"
-let a = alpha_mag[41]
-let b = alpha_deg[41]
-echo "alpha_4g2 = $&a"
-echo "alpha_4g2_deg = $&b"
-let a = alpha_short_mag[41]
-let b = alpha_short_deg[41]
-echo "alpha_short_4g2 = $&a"
-echo "alpha_short_4g2_deg = $&b"
 .endc
 .end

@@ -33,3 +33,71 @@ proc noise::gate_resistance_term {rg rs temp_k gain} {
     set transfer [expr {(2.0 + $gain) / (1.0 + $gain)}]
     expr {$rg / $rs * $temp_k / $t0 * $transfer * $transfer}
 }
+
+# Each device's output-noise density from a .noise run with pts_per_summary 1: MOS totals come as
+# onoise.NAME with parts onoise.NAME.PART, resistors as onoise_NAME with _thermal and _1overf parts
+proc noise::device_totals {raw} {
+    set mos_parts {1overf id igb igd igs rbdb rbpb rbpd rbps rbsb rd rg rs}
+    set totals [dict create]
+    foreach name [dict get $raw names] {
+        if {$name in {frequency inoise_spectrum onoise_spectrum}} continue
+        if {[regexp {^onoise\.(.+)$} $name -> device]} {
+            if {[regexp {\.([^.]+)$} $device -> last] && $last in $mos_parts} continue
+        } elseif {[regexp {^onoise_(.+)$} $name -> device]} {
+            if {[regexp {_(thermal|1overf)$} $device]} continue
+        } else {
+            error "noise vector '$name' is of no known kind"
+        }
+        dict set totals $device [dict get $raw values $name]
+    }
+    if {[dict size $totals] == 0} { error "no device noise in the run: was pts_per_summary 1 given?" }
+    return $totals
+}
+
+# Shares of F - 1 at each point: a device's output noise squared over the source's own at T0,
+# which is 4 k T0 Rs times the power gain onoise^2 / inoise^2. Groups is a list of NAME PATTERN
+# pairs (glob on the device name, first match wins); what no pattern takes goes to "rest".
+# Returns a dict: frequency, factor_minus_1 (from inoise), sum (of the shares), shares (group -> list).
+proc noise::budget {raw rs groups} {
+    variable boltzmann
+    variable t0
+    set totals [noise::device_totals $raw]
+    set shares [dict create]
+    foreach {group pattern} $groups { dict set shares $group {} }
+    dict set shares rest {}
+
+    set frequency [dict get $raw values frequency]
+    set inoise [dict get $raw values inoise_spectrum]
+    set onoise [dict get $raw values onoise_spectrum]
+    set used [dict create]
+    set factors {}
+    set sums {}
+    for {set point 0} {$point < [llength $frequency]} {incr point} {
+        set in [lindex $inoise $point]
+        set out [lindex $onoise $point]
+        if {$in <= 0.0 || $out <= 0.0} { error "no noise at [lindex $frequency $point] Hz" }
+        set source [expr {4.0 * $boltzmann * $t0 * $rs * $out * $out / ($in * $in)}]
+        set sum [dict create]
+        dict for {device densities} $totals {
+            set group rest
+            foreach {name pattern} $groups {
+                if {[string match $pattern $device]} { set group $name; dict set used $name 1; break }
+            }
+            set density [lindex $densities $point]
+            if {![dict exists $sum $group]} { dict set sum $group 0.0 }
+            dict set sum $group [expr {[dict get $sum $group] + $density * $density / $source}]
+        }
+        set total 0.0
+        dict for {group value} $shares {
+            set share [expr {[dict exists $sum $group] ? [dict get $sum $group] : 0.0}]
+            dict lappend shares $group $share
+            set total [expr {$total + $share}]
+        }
+        lappend factors [expr {$in * $in / (4.0 * $boltzmann * $t0 * $rs)}]
+        lappend sums $total
+    }
+    foreach {name pattern} $groups {
+        if {![dict exists $used $name]} { error "the group $name ($pattern) takes no device" }
+    }
+    dict create frequency $frequency factor_minus_1 $factors sum $sums shares $shares
+}

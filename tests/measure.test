@@ -7,6 +7,7 @@ source [file join $root measure touchstone.tcl]
 source [file join $root measure stability.tcl]
 source [file join $root measure noise.tcl]
 source [file join $root measure compression.tcl]
+source [file join $root measure rawfile.tcl]
 
 tcltest::testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 
@@ -156,6 +157,59 @@ test noise-garbled {an unparsed noise line fails} -body {
     set path [makeFile "7e8 1e-9\n8e8 x\n" garbled_noise.txt]
     table::read_wrdata $path
 } -returnCodes error -match glob -result {*garbled_noise.txt:2: *}
+
+# Noise budget
+
+proc budget_run {name} {
+    set folder [makeDirectory $name]
+    exec sh -c "cd $folder && ngspice -b [case two_resistor_noise.sp] 2>&1"
+    return $folder
+}
+
+proc budget_shares {folder args} {
+    set output [exec tclsh [file join $::root measure budgetpost.tcl] folder $folder {*}$args]
+    set figures {}
+    foreach {-> name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $output] { lappend figures $name $value }
+    return $figures
+}
+
+test budget-two-resistors {series 50 ohm and shunt 100 ohm behind 50 ohm: shares 1 and 2, F - 1 = 3} -constraints ngspice -match close -body {
+    set figures [budget_shares [budget_run budget_two] group series rseries group shunt rshunt]
+    dict with figures { list $share_series_2g $share_shunt_2g $share_rest_2g $f_minus_1_4g2 $budget_error_pct }
+} -result {1.0 2.0 0.0 3.0 0.0}
+
+test budget-order {the groups named the other way round keep their shares} -constraints ngspice -match close -body {
+    set figures [budget_shares [budget_run budget_reversed] group shunt rshunt group series rseries]
+    dict with figures { list $share_series_4g2 $share_shunt_4g2 }
+} -result {1.0 2.0}
+
+test budget-rest {a device that no group takes lands in the rest} -constraints ngspice -match close -body {
+    set figures [budget_shares [budget_run budget_rest] group series rseries]
+    dict with figures { list $share_series_2g $share_rest_2g }
+} -result {1.0 2.0}
+
+test budget-empty-group {a group that takes no device fails} -constraints ngspice -body {
+    budget_shares [budget_run budget_empty] group series rseries group feeds "*.xbias.*"
+} -returnCodes error -match glob -result {*group feeds*takes no device*}
+
+test budget-missing {a missing raw file fails} -body {
+    budget_shares [makeDirectory budget_missing] group series rseries
+} -returnCodes error -match glob -result {*budget.raw*}
+
+test rawfile-cut-short {a raw file cut inside a point fails} -body {
+    set path [makeFile "Title: t\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\tfrequency\tfrequency\n\t1\tonoise_spectrum\tvoltage-density\nValues:\n 0\t1e9\n\t2e-9\n 1\t2e9\n" cut.raw]
+    rawfile::load $path
+} -returnCodes error -match glob -result {*cut short*}
+
+test rawfile-garbled {a garbled value fails and names its line} -body {
+    set path [makeFile "Title: t\nFlags: real\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n\t1\tonoise_spectrum\tvoltage-density\nValues:\n 0\t1e9\n\t2e-9x\n" garbled.raw]
+    rawfile::load $path
+} -returnCodes error -match glob -result {*garbled.raw:10: *}
+
+test rawfile-complex {a complex plot is refused} -body {
+    set path [makeFile "Title: t\nFlags: complex\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\nValues:\n 0\t1e9,0\n" complex.raw]
+    rawfile::load $path
+} -returnCodes error -match glob -result {*only real plots*}
 
 # Compression
 
