@@ -26,24 +26,18 @@ echo "m2_margin_v = $&m2"
 echo "m3_margin_v = $&m3"
 echo "headroom_v = $&headroom"
 
-* replicas against the RF devices, 20 by design
+* M3's replica against M3, 20 by design
 let id1 = @m.xdut.xcore.xs1.xm1.msky130_fd_pr__nfet_01v8[id]
-let id1r = @m.xdut.xcore.xdist.xm1r_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xdist.xm1r_2.msky130_fd_pr__nfet_01v8[id]
-let id1r = id1r + @m.xdut.xcore.xdist.xm1r_3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xdist.xm1r_4.msky130_fd_pr__nfet_01v8[id]
 let id3 = @m.xdut.xcore.xs2.xm3.msky130_fd_pr__nfet_01v8[id]
-let id3r = @m.xdut.xcore.xdist.xm3r_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xdist.xm3r_2.msky130_fd_pr__nfet_01v8[id]
-let ratio1 = id1 / id1r
+let id3r = @m.xdut.xcore.xdist.xm3r.msky130_fd_pr__nfet_01v8[id]
 let ratio3 = id3 / id3r
-let vds1r = @m.xdut.xcore.xdist.xm1r_1.msky130_fd_pr__nfet_01v8[vds]
-let vds3r = @m.xdut.xcore.xdist.xm3r_1.msky130_fd_pr__nfet_01v8[vds]
+let vds3r = @m.xdut.xcore.xdist.xm3r.msky130_fd_pr__nfet_01v8[vds]
 let id1_ma = id1 * 1000
 let id3_ma = id3 * 1000
 echo "id1_ma = $&id1_ma"
 echo "id3_ma = $&id3_ma"
-echo "replica1_ratio = $&ratio1"
 echo "replica3_ratio = $&ratio3"
 echo "vds1_v = $&vds1"
-echo "vds1_replica_v = $&vds1r"
 echo "vds3_v = $&vds3"
 echo "vds3_replica_v = $&vds3r"
 

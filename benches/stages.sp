@@ -101,6 +101,8 @@ echo "c1_ff = $&c1_ff"
 echo "c2_ff = $&c2_ff"
 echo "lm_formula_nh = $&lm_formula_nh"
 echo "lm_used_nh = $&lm_used_nh"
+let lm_ratio = lm_used_nh / lm_formula_nh
+echo "lm_ratio = $&lm_ratio"
 
 .endc
 .end

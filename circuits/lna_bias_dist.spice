@@ -1,60 +1,72 @@
-.subckt lna_bias_dist iref1 iref2 iref3 vg1 vg2 vg3 vdd vss
-
-* M1 replica under an M2 copy
-* 1:20 of M1, four 5 um fingers at M1's 15 uA/um
-XM1R_1 m1d g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM1R_2 m1d g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM1R_3 m1d g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM1R_4 m1d g1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 27 ohm, 20 x the DC drop across LM with XRdamp (1.4 ohm)
-XRLM m1d m2s sky130_fd_pr__res_generic_po w=2 l=1.1
-* 1:20 of M2, one copy per 20 fingers of M2
-XM2R_1 iref1 vg2 m2s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2R_2 iref1 vg2 m2s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* The divider lifts the stack top about 0.28 V above VGS1, near M2's drain, so XM2R copies M2's VDS.
-* 7.2 kohm; the divider also carries the charge of the stage-1 gate feed at start-up
-XRG1 iref1 g1 vss sky130_fd_pr__res_high_po w=0.69 l=15
-* 21 kohm, 39 uA
-XRB1 g1 vss vss sky130_fd_pr__res_high_po w=0.69 l=45
+.subckt lna_bias_dist iref2 iref3 vg2 vg3 vdd vss
 
 * cascode gate
-* one 5 um unit at 75 uA; with XRL2 and XRD2 it sets vg2, and so M1's VDS
+* one 5 um unit at 75 uA; with XRL2 it sets vg2, and so M1's VDS
 XM2G iref2 iref2 s2g vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 840 ohm; with XRD2 it places vg2
-XRL2 s2g p2g sky130_fd_pr__res_generic_po w=1 l=16.5
-* 4.0 kohm, M1's VDS near 0.27 V at tt
-XRD2 p2g vss sky130_fd_pr__res_generic_po w=1 l=78
+* 5.2 kohm, M1's VDS near 0.3 V at tt. The constant-gm current holds M1's VDS near 0.2 V at
+* ss_cold, where more of it drops stage 1's K below 1 at 10 to 100 MHz. On res_high_po it
+* grows less than on res_generic_po at low resistance, which leaves M2 its headroom when hot.
+XRL2 s2g vss vss sky130_fd_pr__res_high_po_0p69 l=9.8
 
-* M3 replica held at M3's drain
-* 1:20 of M3, 0.25 mA each
-XM3R_1 d3 g3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM3R_2 d3 g3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* The cascode's gate sits on vdd, so d3 follows vdd as M3's drain does.
-* eight copies at 12.5 uA/um; their VGS puts d3 within 40 mV of M3's drain at tt
-XMC3_1 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMC3_2 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMC3_3 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMC3_4 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMC3_5 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMC3_6 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMC3_7 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMC3_8 iref3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 14.7 kohm, room for XMC3
-XRG3 iref3 g3 vss sky130_fd_pr__res_high_po w=0.69 l=30
-* 47.6 kohm, 19 uA
-XRB3 g3 vss vss sky130_fd_pr__res_high_po w=0.69 l=100
+* M3 replica
+* 1:20 of M3, one 5 um finger per 20 fingers of M3, drawn as one device because the models
+* shift a lone finger 1.6 to 2.8 % against a multi-finger device at the slow and fast corners
+XM3R d3 g3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 20 x RD2 (1.93 kohm), so d3 sits where M3's drain does
+XRR3_1 vdd rr3_1 sky130_fd_pr__res_generic_po w=2 l=15.6
+XRR3_2 rr3_1 rr3_2 sky130_fd_pr__res_generic_po w=2 l=15.6
+XRR3_3 rr3_2 rr3_3 sky130_fd_pr__res_generic_po w=2 l=15.6
+XRR3_4 rr3_3 t3 sky130_fd_pr__res_generic_po w=2 l=15.6
+XRR3_5 t3 d3 sky130_fd_pr__res_generic_po w=2 l=15.6
+
+* stage-2 drop reference
+* 33 kohm at 25 uA; its length sets stage 2's current
+XND3_1 iref3 iref3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XND3_2 iref3 iref3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XND3_3 iref3 iref3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XND3_4 iref3 iref3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XNS3_1 q3 iref3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XNS3_2 q3 iref3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XRQ3_1 vdd rq3_1 vss sky130_fd_pr__res_high_po_0p69 l=13.0
+XRQ3_2 rq3_1 rq3_2 vss sky130_fd_pr__res_high_po_0p69 l=13.0
+XRQ3_3 rq3_2 rq3_3 vss sky130_fd_pr__res_high_po_0p69 l=13.0
+XRQ3_4 rq3_3 u3 vss sky130_fd_pr__res_high_po_0p69 l=13.0
+XRQ3_5 u3 q3 vss sky130_fd_pr__res_high_po_0p69 l=13.0
+
+* stage-2 loop amplifier
+* 10 by 1 um pair against offset; 50 uA tail so that the output slews the gate line in time
+XA3_T p3 t3 s3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XA3_U g3 u3 s3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XNT3_1 s3 iref3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XNT3_2 s3 iref3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XNT3_3 s3 iref3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XNT3_4 s3 iref3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XL3_D p3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XL3_O g3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XCP3_1 g3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCP3_2 g3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* hold stage 2 off while the core is off
+* Without the core's current the pair's gates sit at vdd and charge g3 through the pair, so a
+* stuck core would still run stage 2. iref2 is near 1.2 V whenever the core runs.
+* 152 kohm pull-up, 12 uA while the core runs
+XRZ_1 vdd rz_1 vss sky130_fd_pr__res_high_po_0p35 l=50
+XRZ_2 rz_1 rz_2 vss sky130_fd_pr__res_high_po_0p35 l=50
+XRZ_3 rz_2 off vss sky130_fd_pr__res_high_po_0p35 l=50
+* inverter
+XZ off iref2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-down
+XPD3 g3 off vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * gate feeds and decoupling
 * 2 kohm, small beside the stages' own feeds so the bias side settles first
-XRF1 g1 vg1 vss sky130_fd_pr__res_high_po w=1 l=5
-* 2 kohm, small beside the stages' own feeds so the bias side settles first
-XRF2 iref2 vg2 vss sky130_fd_pr__res_high_po w=1 l=5
-* 2 kohm, small beside the stages' own feeds so the bias side settles first
-XRF3 g3 vg3 vss sky130_fd_pr__res_high_po w=1 l=5
-* 5 pF
-XC1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* 5 pF
-XC2 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* 5 pF
-XC3 vg3 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XRF2 iref2 vg2 vss sky130_fd_pr__res_high_po_0p69 l=3.28
+XRF3 g3 vg3 vss sky130_fd_pr__res_high_po_0p69 l=3.28
+* 5.4 pF a line
+XC2_1 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_2 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2_3 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC3_1 vg3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC3_2 vg3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC3_3 vg3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends

@@ -2,12 +2,12 @@
 .subckt lna_core rfin s1_out s2_in rfout lm_a lm_b vdd vss
 
 * signal path
-Xs1 rfin s1_out lm_a lm_b vg1 vg2 vdd vss lna_stage1
+Xs1 rfin s1_out lm_a lm_b vg2 vdd vss lna_stage1
 Xs2 s2_in rfout vg3 vdd vss lna_stage2
 
 * bias
-Xbias iref1 iref2 iref3 vdd vss lna_bias
-Xdist iref1 iref2 iref3 vg1 vg2 vg3 vdd vss lna_bias_dist
+Xbias iref2 iref3 vdd vss lna_bias
+Xdist iref2 iref3 vg2 vg3 vdd vss lna_bias_dist
 
 * midpoint damping
 * 1.5 ohm across LM. Any larger value costs noise and input match, because the formula puts

@@ -1,10 +1,13 @@
 .subckt lna_stage2 s2_in rfout vg3 vdd vss
 
 * input coupling and gate bias
-* 8 pF, 28 ohm at 0.7 GHz, bottom plate on s2_in
-XCC gate s2_in sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+* 7.3 pF in four 30 um units, bottom plates on s2_in
+XCC_1 gate s2_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC_2 gate s2_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC_3 gate s2_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC_4 gate s2_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 3 kohm feed; 10 kohm charging CF2 through the stage's gain held start-up near 10 us
-XRG vg3 gate vss sky130_fd_pr__res_high_po w=1 l=8
+XRG vg3 gate vss sky130_fd_pr__res_high_po_0p69 l=5.3
 * 15 ohm gate stopper. With RF2 this large the feedback no longer damps the
 * Cgd loop: with 5 ohm, K of the stage falls to 0.7 near 10 GHz at ff_cold.
 XRS gate g3 sky130_fd_pr__res_generic_po w=10 l=3
@@ -21,22 +24,44 @@ XRD2 vdd drain sky130_fd_pr__res_generic_po w=10 l=20
 * RF2 is set for stage 1's load rather than for this stage's gain: A2 is near
 * gm RL already, and the larger RF2 lifts the input resistance that RD1 sees.
 * CF2 stays large because below 1/(2 pi RF2 CF2) the feedback turns capacitive
-* while gm stays real, and K of the stage alone falls at 10 MHz: 1.25 with 30 pF
-* at ff_cold, 0.95 with 15 pF. Its bottom plate sits between the halves of RF2.
+* while gm stays real, and K of the stage alone falls at 10 MHz. Its bottom
+* plates sit between the halves of RF2.
 * 595 ohm, half of RF2
 XRF2A drain fba sky130_fd_pr__res_generic_po w=2 l=24
-* 30 pF
-XCF2 fba fbb sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+* 29 pF in sixteen 30 um units
+XCF2_1 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2_2 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2_3 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2_4 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2_5 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2_6 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2_7 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2_8 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2_9 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2_10 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2_11 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2_12 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2_13 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2_14 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2_15 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2_16 fba fbb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 595 ohm, half of RF2
 XRF2B fbb gate sky130_fd_pr__res_generic_po w=2 l=24
 
 * output coupling
-* 15 pF, 15 ohm at 0.7 GHz, bottom plate on rfout
-XCOUT drain rfout sky130_fd_pr__cap_mim_m3_1 w=87 l=87
+* 14.6 pF in eight 30 um units, bottom plates on rfout
+XCOUT_1 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCOUT_2 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCOUT_3 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCOUT_4 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCOUT_5 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCOUT_6 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCOUT_7 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCOUT_8 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire loads
 * estimate, wiring and CC bottom plate
-CW1 s2_in vss 70f
+CW1 s2_in vss 90f
 * estimate
 CW2 gate vss 30f
 * estimate
@@ -46,7 +71,7 @@ CW4 drain vss 40f
 * estimate
 CW5 fba vss 20f
 * estimate, CF2 bottom plate
-CW6 fbb vss 180f
+CW6 fbb vss 240f
 * estimate, wiring and COUT bottom plate
 CW7 rfout vss 120f
 .ends
