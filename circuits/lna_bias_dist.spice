@@ -6,7 +6,7 @@ XM2G iref2 iref2 s2g vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45
 * 5.2 kohm, M1's VDS near 0.3 V at tt. The constant-gm current holds M1's VDS near 0.2 V at
 * ss_cold, where more of it drops stage 1's K below 1 at 10 to 100 MHz. On res_high_po it
 * grows less than on res_generic_po at low resistance, which leaves M2 its headroom when hot.
-XRL2 s2g vss vss sky130_fd_pr__res_high_po_0p69 l=9.8
+XRL2 s2g vss vss sky130_fd_pr__res_high_po_0p69 l=10.3
 
 * M3 replica
 * 1:20 of M3, one 5 um finger per 20 fingers of M3, drawn as one device because the models

@@ -16,8 +16,9 @@ XCIN_8 g1 rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XM1 lm_a g1 vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
 
 * common-gate device and its gate decoupling
-* 80 fingers: the lower VGS keeps M1 0.1 V over VDSAT at ff_cold, where the supply sets 11.6 mA
-XM2 s1_out g2 lm_b vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
+* 60 fingers: M1 keeps 0.11 V over VDSAT at ff_cold, where the supply sets 12.5 mA, and s1_out
+* carries less drain capacitance than with 80
+XM2 s1_out g2 lm_b vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
 * 1.9 kohm
 XRG2 vg2 g2 vss sky130_fd_pr__res_high_po_0p35 l=1
 * 5.5 pF at M2's gate
@@ -26,11 +27,11 @@ XCG2_2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCG2_3 g2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * load
-* 112 ohm in four strips, 8.3 mA at tt
-XRD1_1 vdd s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.4
-XRD1_2 vdd s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.4
-XRD1_3 vdd s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.4
-XRD1_4 vdd s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.4
+* 104 ohm in four strips, 8.9 mA at tt
+XRD1_1 vdd s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
+XRD1_2 vdd s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
+XRD1_3 vdd s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
+XRD1_4 vdd s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
 
 * shunt feedback, DC-coupled
 * The feedback has no DC block, so it stays resistive down to DC and K of the stage alone holds
