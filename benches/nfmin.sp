@@ -1,8 +1,8 @@
 M1's unit alone: least noise figure over a grid of source impedances at 2 and 4.2 GHz, schematic
 .options sparse
 .param fingers = 20
-.param density_ua_um = 20
-.param vds_bias = 0.3
+.param density_ua_um = 22.3
+.param vds_bias = 0.33
 
 Vdd vdd 0 {vdd}
 
