@@ -5,7 +5,7 @@ SCHEMATIC := signoff/lna_schematic.toml
 BENCHES := sp noise compression stability stages function
 SCHEMATIC_BENCHES := op budget midpoint
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-CROSSINGS := ss_lowrc_hot ff_lowv_hot ff_highrc_cold
+CROSSINGS := ss_lowrc_hot ff_lowv_cold ff_highrc_cold
 VENV := build/venv
 PYTHON ?= /usr/bin/python3
 
@@ -29,7 +29,7 @@ typ:
 
 corners:
 ifeq ($(CORNER)$(VDD)$(TEMP),)
-	@status=0; for corner in $(CORNERS); do $(call run_benches,$$corner); done; \
+	@status=0; for corner in $(CORNERS) $(CROSSINGS); do $(call run_benches,$$corner); done; \
 	$(MAKE) --no-print-directory mismatch || status=1; exit $$status
 else
 	@status=0; $(call run_benches,$(corner_name) $(corner_at)); exit $$status
@@ -39,16 +39,9 @@ mismatch:
 	@status=0; signoff sim $(CONFIG) sp --corner tt --samples 30 || status=1; \
 	signoff sim $(CONFIG) stages --corner ss_hot --samples 30 || status=1; exit $$status
 
-# Outside CI: every bench at the crossings of the ranges that the corners leave out
+# The crossings of the ranges alone; CI runs them with the other corners
 crossings:
-	@status=0; for corner in $(CROSSINGS); do \
-	  signoff sim signoff/crossings/lna_crossings.toml $(BENCHES) --corner $$corner --samples 0 \
-	    --out build/crossings/$$corner || status=1; \
-	done; \
-	for corner in ss_lowrc_hot ff_lowv_hot; do \
-	  signoff sim signoff/crossings/lna_schematic_crossings.toml $(SCHEMATIC_BENCHES) --corner $$corner \
-	    --out build/crossings/schematic_$$corner || status=1; \
-	done; exit $$status
+	@status=0; for corner in $(CROSSINGS); do $(call run_benches,$$corner); done; exit $$status
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)
