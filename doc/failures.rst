@@ -103,3 +103,95 @@ Touchstone output from .sp
 --------------------------
 ngspice's wrs2p writes nothing after a .sp analysis ("No Rbase vector given") until a vector Rbase is made in
 the plot, so the decks set `let Rbase = 50` before writing.
+
+Stage 1 unstable without its low-frequency shunt
+------------------------------------------------
+RSH held K of stage 1 alone above 1 at 10 MHz but loaded s1_out in the band (R11). Without it, and with the
+gate fed directly through 5 kohm, K fell to 0.27 to 0.40 at 10 MHz (stages, every corner, first-cut sizes).
+Four ways were tried before the fix, each on the stages bench at every corner:
+
+1. A larger feedback DC block, in 30 um MIM units. K reached 1.05 to 1.20 with 55 units and 1.32 to 1.44 with
+   126 (230 pF), but the bottom plate on s1_out cost the band: with 80 units tt read S21 9.45 dB, S11 -3.0 dB
+   and NF 6.14 dB. Splitting RF1 around the capacitor still left S11 near -3 dB.
+2. A 300 ohm to 1 kohm gate shunt to a decoupled node: K 0.49 to 0.74.
+3. A 16 to 24 unit feedback capacitor with a 400 ohm to 1 kohm shunt: K 0.73 to 0.93.
+4. DC-coupled feedback at the first cut's sizes: K 1.36 to 1.55, but stage 1 ran 5.3 mA at ss_hot and
+   10.8 mA at ff_cold, with 0.062 V of headroom at ff_cold and S11 -3.92 dB at ss_hot, as R18 foresaw.
+
+The fix keeps the DC-coupled feedback (RF1 from s1_out straight to M1's gate, no DC block) and re-sizes the
+stage around the current range that the supply now sets: M2 at 60 fingers so that M1 keeps its VDS at
+ff_cold, and the cascode gate trimmed against the fast, cold crossing. K of stage 1 alone is 1.35 to 1.53
+over the corners and at least 1.36 on the 30 samples at ss_hot (stages, commit 84b061e). A 2 kohm divider
+from the gate to vss was also tried to lower M1's gate below s1_out; it cost 0.4 dB of S21 at ff_hot and
+0.2 dB of NF at tt.
+
+Noise figure at the corners
+---------------------------
+With RSH gone, the noise figure was attempted again with the whole amplifier (noise bench; NF at 0.7, 2 and
+4.2 GHz in dB; shares of F - 1 at 4.2 GHz):
+
+1. DC-coupled feedback, M1 80 and M2 40 fingers, RD1 125 ohm, RF1 230 ohm, 7.6 mA: 4.35, 4.30, 4.96 at tt and
+   5.13, 5.22, 6.19 at ss_hot (M1 1.85, RF1 0.42 at ss_hot). S11 -7.7 dB at tt, -4.5 dB at ss_hot.
+2. M1 at 100 fingers and 8.6 mA, RF1 264 ohm: 3.72, 3.77, 4.65 at tt and 4.44, 4.64, 5.87 at ss_hot, but S11
+   rose to -5.8 dB at tt and -3.5 dB at ss_hot.
+3. M1 80, M2 80 fingers, RF1 247 ohm: 4.04, 3.99, 4.66 at tt, 5.91 dB at ss_hot at 4.2 GHz, S11 -6.7 dB at tt.
+4. As built: M1 80 and M2 60 fingers, RF1 235 ohm, RD1 104 ohm and 8.9 mA, using the current that the M1
+   replica branch no longer needs. 4.01 dB at 2 GHz and 4.62 dB at 4.2 GHz at tt, 5.80 dB at ss_hot,
+   4.06 dB at ss_cold, 3.82 dB at ff_cold, 6.32 dB at ff_hot (noise, commit 84b061e).
+
+The row is met at the cold corners and missed at tt by 0.12 dB and at the hot corners by 1.3 to 1.8 dB. The
+reasons, with the budget at every corner, are in doc/noise.rst.
+
+Input match at ss_hot
+---------------------
+S11 at ss_hot is -4.64 dB at 4.2 GHz, where the limit is -6 dB. At 1.62 V stage 1's DC-coupled loop runs at
+6.4 mA, and about 0.6 pF of gate capacitance meets a falling stage gain at the top of the band, so the input
+resistance climbs above 100 ohm. Attempts, each on the sp bench at every corner:
+
+1. The first design (constant-gm bias, RSH): -4.42 dB at ss_hot.
+2. DC-coupled feedback with M2 at 80 fingers: -4.06 dB.
+3. A 35 fF or 77 fF MIM across RF1: -5.26 and -5.83 dB at ss_hot, for 0.8 and 1.8 dB of S21 at tt and 0.17
+   and 0.33 dB of NF.
+4. M2 at 60 fingers (less capacitance on s1_out) and 0.6 mA more in stage 1: -4.64 dB, kept. ss_cold moved
+   from -5.38 to -6.09 dB.
+5. RF1 on res_high_po, whose resistance rises less at the slow corners: ss_cold fell back to -5.75 dB, because
+   its body capacitance loads M1's gate.
+
+The row stays in signoff/pending.
+
+S21 at the fast, hot, low-supply corner
+---------------------------------------
+ff_hot (ff, 1.62 V, 85 C, low passives) reads S21 11.08 dB at 4.2 GHz against 12 dB, and 12.8 dB at 2.4 GHz.
+The fast, short devices at low VDS have twice the output conductance of tt (M3 8.5 mS against 3.9 mS), gm/Id
+falls, and RF1 is 10 % low, so A1 is 3.15 at 1 GHz against 4.64 at tt (op). Attempts:
+
+1. The first design: 9.06 dB.
+2. DC-coupled stage 1 with M2 at 80 fingers: 10.83 dB.
+3. Stage 2: RF2 at 1.54 kohm gave 0.17 dB and K of stage 2 1.14; M3 at 60 fingers gave 0.5 dB but S11 at tt
+   -5.6 dB; M3 at l = 0.2 and 0.25 um lost 1.3 and 2.6 dB at tt and gained at most 0.1 dB here.
+4. M2 at 60 fingers: 11.08 dB, kept.
+
+The transient gain at 2.4 GHz (row function) is 12.79 dB there and met. S21 stays in signoff/pending, and
+with it the stage-2 feedback fault, whose row already misses on the clean design.
+
+Replica ratio shifted by the models at the slow and fast corners
+----------------------------------------------------------------
+With each replica's drain held within 3 mV of its RF device's drain, M3's replica still read 19.43 to 20.57 over
+the corners, because the kit's slow and fast models shift a single-finger device 1.6 to 2.8 % against a 40-finger
+one. The replica is now one device of two fingers, and reads 19.75 to 20.20 at every corner and crossing
+(op). Over the 30 tt samples its sigma is 2.2 % of the mean, which spreads the supply current by 0.29 mA
+(0.5 mW) sigma against the power row's 0.33 mW of margin at nominal.
+
+Replica loop too slow or alive without the core
+-----------------------------------------------
+The loop that holds M3's replica drain first had a resistor tail, and its output slewed the decoupled gate line
+at about 7 uA, which made start-up 8.1 us at ss_cold. A 50 uA mirror tail fixed that but, with the start-up
+device removed, the pair's gates sat at vdd and charged stage 2's gate, so the supply drew 9.4 mA and the
+stuck core was hidden. An nfet keyed on the cascode-gate reference now holds g3 low while the core is off.
+
+Cascode gate at the slow, cold corner
+-------------------------------------
+A cascode gate generated from a VGS/R current left M1's VDS at 0.25 to 0.29 V at ss_cold, where K of the
+first design's stage 1 fell to 0.98. On a constant-gm current through res_generic_po it left 0.095 V of
+headroom at ss_lowrc_hot. The constant-gm current through res_high_po is kept; with the DC-coupled stage it
+was trimmed once more so that M1 keeps 0.113 V at ff_highrc_cold.
