@@ -123,7 +123,7 @@ stage around the current range that the supply now sets: M2 at 60 fingers so tha
 ff_cold, and the cascode gate trimmed against the fast, cold crossing. K of stage 1 alone is 1.35 to 1.53
 over the corners and at least 1.36 on the 30 samples at ss_hot (stages, commit 84b061e). A 2 kohm divider
 from the gate to vss was also tried to lower M1's gate below s1_out; it cost 0.4 dB of S21 at ff_hot and
-0.2 dB of NF at tt.
+raised NF at tt to 4.87 dB.
 
 Noise figure at the corners
 ---------------------------
@@ -150,8 +150,8 @@ resistance climbs above 100 ohm. Attempts, each on the sp bench at every corner:
 
 1. The first design (constant-gm bias, RSH): -4.42 dB at ss_hot.
 2. DC-coupled feedback with M2 at 80 fingers: -4.06 dB.
-3. A 35 fF or 77 fF MIM across RF1: -5.26 and -5.83 dB at ss_hot, for 0.8 and 1.8 dB of S21 at tt and 0.17
-   and 0.33 dB of NF.
+3. A 35 fF or 77 fF MIM across RF1: -5.26 and -5.83 dB at ss_hot, for 0.8 and 1.7 dB of S21 at tt and 0.12
+   and 0.28 dB of NF.
 4. M2 at 60 fingers (less capacitance on s1_out) and 0.6 mA more in stage 1: -4.64 dB, kept. ss_cold moved
    from -5.38 to -6.09 dB.
 5. RF1 on res_high_po, whose resistance rises less at the slow corners: ss_cold fell back to -5.75 dB, because
@@ -176,10 +176,10 @@ with it the stage-2 feedback fault, whose row already misses on the clean design
 
 Replica ratio shifted by the models at the slow and fast corners
 ----------------------------------------------------------------
-With each replica's drain held within 3 mV of its RF device's drain, M3's replica still read 19.43 to 20.57 over
+With each replica's drain held within 3 mV of its RF device's drain, M3's replica still read 19.56 to 20.38 over
 the corners, because the kit's slow and fast models shift a single-finger device 1.6 to 2.8 % against a 40-finger
 one. The replica is now one device of two fingers, and reads 19.75 to 20.20 at every corner and crossing
-(op). Over the 30 tt samples its sigma is 2.2 % of the mean, which spreads the supply current by 0.29 mA
+(op, commit 84b061e). Over the 30 tt samples its sigma is 2.2 % of the mean, which spreads the supply current by 0.29 mA
 (0.5 mW) sigma against the power row's 0.33 mW of margin at nominal.
 
 Replica loop too slow or alive without the core
