@@ -1,11 +1,12 @@
 Design review
 =============
 
-Before any design work the plan was read against the specification for faults that a worked case can show
-(findings R1 to R10), and a second reading of the plan added three cases (C1 to C3). The table gives each
-failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures name
-the run that made them; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt` on the commit that carries
-this file, and "harness" a scratch testbench of one block that is not kept in the repository.
+The plan was read against the specification for faults that a worked case can show (findings R1 to R10),
+a second reading added three cases (C1 to C3), a review of the first design added R11 to R17 and a review of
+the revised plan R18 to R22. The table gives each failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. Figures are from the schematic on commit 84b061e or later; "sp tt" means
+`signoff sim signoff/lna.toml sp --corner tt`, "op" the bench of that name in signoff/lna_schematic.toml, and
+"scratch copy" a copy of the project changed for one run and not kept.
 
 .. list-table::
    :header-rows: 1
@@ -20,94 +21,172 @@ this file, and "harness" a scratch testbench of one block that is not kept in th
      - The midpoint inductor resonates with C1 alone, because M2's source sits near 1/gm2; inside the RF1 loop
        the lagging current transfer turns the feedback regenerative.
      - serious
-     - LM keeps the formula's value (8.33 nH from C1 = 550 fF and C2 = 289 fF, stages tt). A res_generic_po
-       across lm_a and lm_b in lna_core damps it; 1.5 ohm was chosen because every larger value cost noise
-       and input match (case C1). Undamped, stage 1 reached S11 = +1.3 dB and K = 0.1 (stage-1 harness, tt).
-     - stages bench at every corner: alpha at 1, 2.4, 3.1 and 4.2 GHz (-10.1 degrees at 4.2 GHz at tt, -7.4 at
-       ff_cold), K of stage 1 with LM as built (k1_min, a locked row: 1.056 at tt, 1.095 at ff_cold) and with
-       LM shorted (k1_lm_short_min).
+     - LM keeps the formula's value (6.67 nH from C1 = 589 fF and C2 = 398 fF, stages tt). A 1.5 ohm
+       res_generic_po across lm_a and lm_b in lna_core damps it. Undamped, alpha reads 0.49 at -97 degrees at
+       4.2 GHz and K of stage 1 falls to 0.63 at 2.7 GHz (scratch copy, tt).
+     - midpoint at every corner (row alpha_phase: -8.1 degrees at 4.2 GHz at tt, -10.6 at ss_hot); stages at
+       every corner (stage1_k, 1.35 least at ss_cold, and k1_lm_short_min)
    * - R2
      - The stage-1 gain budget broke the shunt-feedback identity A1 = RF1/RS - 1.
      - serious
-     - Budgets redone from Rin = (RF + RL)/(1 + gm RL) and A = (gm RF - 1) RL/(RF + RL). The sp bench prints
-       A1 Rin at 1 GHz. It reads 183.5 ohm against RF1 = 230 ohm, which the two equations predict
-       (182.5 ohm with gm1 = 80 mS and RL1 = 64.5 ohm): A1 Rin equals RF1 only where gm1 RL1 is much greater
-       than 1, and here it is 5.2.
-     - sp tt (a1_1g, rin_1g_ohm, a1_rin_1g_ohm)
+     - Budgets redone from Rin = (RF + RL)/(1 + gm RL) and A = (gm RF - 1) RL/(RF + RL). A1 Rin equals RF1
+       only where gm1 RL1 is much greater than 1.
+     - op tt: A1 4.64 at 1 GHz, Rin 43.4 ohm, A1 Rin 201.7 ohm against RF1 = 235 ohm
    * - R3
      - No interstage DC block: M3's gate sat at M2's drain and drew several times its current.
      - serious
      - CC is inside lna_stage2 with the vg3 feed on the gate side; the stage benches terminate s1_out through
        DC blocks of their own.
-     - function tt: M3's gate 0.8938 V against vg3 0.8938 V, supply 17.12 mA.
+     - op tt: M3's gate 0.8928 V against vg3 0.8928 V, supply 18.71 mA
    * - R4
      - Stage-1 headroom ignored how constant gm moves the current.
      - serious
-     - The project's row headroom (least VDS - VDSAT of M1, M2 and M3 at the operating point, at least
-       0.1 V) runs at every corner; the crossings are in crossings/lna_crossings.toml. Closing the corners
-       belongs to the next stage of work.
-     - sp at every corner (headroom_v); make crossings
+     - Stage 1 now sets its own current through its DC-coupled feedback (R18), 6.3 mA at ss_cold to 12.5 mA at
+       ff_cold, and the cascode gate comes from a constant-gm current through res_high_po. The row headroom
+       (least VDS - VDSAT of M1, M2 and M3, at least 0.1 V) runs at every corner and crossing.
+     - op at every corner and crossing (headroom: 0.113 V least, ff_highrc_cold; 0.251 V at ss_lowrc_hot)
    * - R5
      - Compression had no margin at ss_cold.
      - serious
-     - Stage 2 is fed with a constant-gm current plus a VGS/R current from lna_bias. Its corner spread is
-       still wider than planned: 7.5 mA at ss_cold to 10.6 mA at ff_cold against 9.0 mA at tt (sp).
-     - compression at every corner (p1db, a locked row)
+     - Stage 2's current is set by a loop that holds RD2's drop to a multiple of a VGS/R reference, 7.5 mA at
+       ss_hot to 10.6 mA at ff_cold against 8.9 mA at tt (op).
+     - compression at every corner and crossing (p1db: -19.82 dBm at ss_cold, -21.51 dBm at ff_highrc_cold)
    * - R6
      - The start-up row could pass a stuck core.
      - serious
-     - start_us counts from the end of the ramp and is printed only where the final supply current is at
-       least 8.75 mA. A copy without the start-up device XST stayed at 0.3 uA and printed no start_us at
-       ss_cold with both ramps.
-     - the planted fault startup_removed (fails spec:startup at every corner)
+     - start_us counts from the end of the ramp and is printed only where the final supply current is at least
+       8.75 mA. Stage 2's replica loop could charge M3's gate with the core off, so an nfet keyed on the
+       cascode-gate reference holds g3 low until the core runs.
+     - the planted fault startup_removed, which removes XST and fails spec:startup
    * - R7
      - The function transient would not fit in CI.
      - serious
-     - The ramp runs with a 20 ns step and no tone; the tone is a repeated 16-point cycle whose breakpoints hold
-       the step fine only inside its 30-cycle window.
-     - function ss_cold with ramp_us = 100: 7785 points, 4.8 CPU seconds (doc/cpu_time.rst)
+     - The ramp runs with a 20 ns step and no tone; the tone is a repeated 16-point cycle whose breakpoints
+       hold the step fine only inside its window.
+     - function ss_cold with ramp_us = 100 (doc/cpu_time.rst)
    * - R8
      - The planted midpoint fault could not fail nf_slope.
      - serious
-     - Not built yet: the fault comes with the row it breaks, chosen by running the patched copy once; today the
-       rows it could break are not met on the clean design either. Listed in signoff/pending.
-     - none yet
+     - The patched copy (LM 1.46 nH by 1/(w^2 (C1 + C2))) was run once at tt, ff_cold and ss_hot on commit
+       5bb113a: no row moved (tt: NF at 4.2 GHz 4.643 against 4.648 dB, S11 -7.485 against -7.480 dB, K of
+       stage 1 1.345 against 1.346), because the damping that stage 1 needs shorts LM at any value. The
+       project row lm_sizing holds LM within 5 % of the formula from the operating point's C1 and C2, and the
+       fault is written against it.
+     - the planted fault midpoint_parallel_formula (fails spec:lm_sizing)
    * - R9
      - The replicas did not copy the RF devices' drain voltages.
      - minor at tt
-     - M1's replica is a cascode with a scaled resistor for the midpoint's DC drop, and M3's replica sits under
-       cascodes that hold its drain near M3's.
-     - sp tt: ratio 19.85 for M1 (VDS 0.273 V against 0.281 V) and 20.34 for M3 (VDS 0.924 V against 0.885 V).
-       With five cascode copies M3's ratio was 20.54, 2.7 % off, so the copies went to eight. Over the
-       corners M3's ratio still reaches 21.6 (ss_cold), which belongs to closing the corners.
+     - M1 has no replica now: its current comes from its own DC loop (R18). M3's replica drain hangs from vdd
+       on 20 RD2, so it follows M3's drain at any corner and supply, held by a loop (R21).
+     - op at every corner: M3's replica VDS within 3 mV of M3's (0.9307 V against 0.9291 V at tt)
    * - R10
      - A noisy load in .noise adds 0.1 to 0.2 dB; CIN's bottom plate loads the input.
      - minor
      - The load is noiseless (noisy=0). The source resistor is noiseless too and its 290 K noise is added in
        the post, because ngspice takes temp= on a resistor as a rise above the circuit temperature. CIN's
-       bottom plate is on rfin and counted in its 110 fF estimate.
-     - tests: noise-attenuator (3.000 dB at 290 K) and noise-attenuator-hot (1 + (L - 1) T/T0 at 85 C)
+       bottom plates are on rfin and counted in its 110 fF estimate.
+     - tests noise-attenuator (3.000 dB at 290 K) and noise-attenuator-hot (1 + (L - 1) T/T0 at 85 C)
+   * - R11
+     - RSH loads s1_out in the band through CF1, costing 1.5 dB of S21 and 0.25 dB of NF.
+     - serious
+     - RSH, CB1 and CF1 are gone; the feedback is DC-coupled, so nothing shunts s1_out in the band. S21 at tt
+       is 16.04 dB and NF 4.62 dB at 4.2 GHz, against 13.88 and 5.43 dB on the first design.
+     - sp and noise at every corner; stages at every corner
+   * - R12
+     - S11 at tt missed on 6 of 30 mismatch samples and lay near the limit.
+     - serious
+     - S11 at tt is -8.01 dB nominal. The project row s11_mismatch holds S11 on the 30 samples. S11 at ss_hot
+       still misses (-4.64 dB) and stays pending.
+     - sp tt with 30 samples (s11_mismatch: -7.57 dB worst)
+   * - R13
+     - K of stage 1 alone rested on a balance of RSH against the feedback: 1.004 at ss_hot and below 1 on 10
+       of 30 samples.
+     - serious
+     - As R11: the DC-coupled feedback keeps K of stage 1 alone at 1.35 or more at every corner. The project
+       row stage1_k_mismatch holds it on 30 samples at ss_hot.
+     - stages ss_hot with 30 samples (stage1_k_mismatch: 1.364 least)
+   * - R14
+     - S21 fell below 12 dB at the fast corners with a 1.62 V supply.
+     - serious
+     - ff_hot is a locked corner and ff, 1.62 V, -40 C a corner of the project's configurations. S21 there is
+       11.08 dB (ff_hot) and 14.27 dB (ff_lowv_cold); the transient gain at ff_hot is 12.79 dB. Four attempts
+       are in doc/failures.rst, and S21 at ff_hot stays pending.
+     - every bench at ff_hot and ff_lowv_cold
+   * - R15
+     - The replicas missed 1:20 by up to 8 %.
+     - serious
+     - M3's replica is one two-finger device whose drain follows M3's (R9, R21); it holds 19.75 to 20.20 at
+       every corner and crossing. Over the 30 tt samples its sigma is 2.2 % of the mean, which spreads the
+       supply by 0.29 mA sigma. M1 has no replica (R18).
+     - op at every corner (replica3_ratio) and at tt with 30 samples (replica3_spread)
+   * - R16
+     - The noise-figure row cannot be met at 85 C with this topology.
+     - serious
+     - The design goes to its least noise figure within the power and compression budgets: 4.62 dB at tt, 5.80
+       dB at ss_hot and 6.32 dB at ff_hot, met at ss_cold (4.06 dB) and ff_cold (3.82 dB). The noise budget
+       prints at every corner, and doc/noise.rst gives M1's NFmin (0.23 dB at 4.2 GHz at tt) and what sets the
+       floor. Three attempts are in doc/failures.rst.
+     - budget at every corner (budget_sum); noise at every corner
+   * - R17
+     - The midpoint inductor cannot lower the noise figure here.
+     - serious
+     - LM keeps the formula's value and the least damping that holds stage 1 stable. M2's share of F - 1 at
+       4.2 GHz is 0.08 at tt, so even a perfect midpoint could save about 0.12 dB. lm_benefit reads -0.039 dB
+       and stays pending; doc/noise.rst gives alpha against frequency.
+     - noise tt (lm_benefit); midpoint at every corner
+   * - R18
+     - A DC-coupled stage-1 feedback lets the supply set M1's current.
+     - serious
+     - DC coupling was chosen, because every AC-coupled way that held K cost S11 or S21 in the band
+       (doc/failures.rst). Stage 1's current runs from 6.3 mA (ss_cold) to 12.5 mA (ff_cold); M2 is sized, and
+       the cascode gate trimmed, so that M1 keeps 0.113 V at the worst crossing. The M1 replica and its feed
+       are gone.
+     - stages at every corner and on 30 samples at ss_hot; op headroom at every corner and crossing
+   * - R19
+     - Compression has less margin than planned, and CI never ran the tightest crossing.
+     - serious
+     - Stage 2 stays near 8.9 mA at tt; stage 1 took the power room (8.9 mA against 6.7 mA), and the gain
+       recovered from R11 went into RF1 rather than S21 where S11 allowed. ff_highrc_cold is a corner of
+       signoff/lna.toml.
+     - compression at ff_highrc_cold in CI (-21.51 dBm); function tt (33.67 mW)
+   * - R20
+     - A 1:20 replica at 0.15 um cannot hold 2 % on every sample.
+     - serious
+     - The spread is stated as a sigma: 2.2 % for M3's replica on the 30 tt samples, held by the project row
+       replica3_spread at 3 %. The S21 and S11 sample rows carry its effect.
+     - op tt with 30 samples (replica3_spread); sp tt with 30 samples
+   * - R21
+     - A replica-drain servo cannot sense the RF drains with an nfet pair at 1.62 V.
+     - serious
+     - M3's replica drain hangs from vdd on 20 RD2, and the loop compares a tap one segment above the
+       replica's drain with a tap on a matched reference resistor, so the nfet pair's inputs sit a fifth of
+       the drop above the drains, where the pair still has room at 1.62 V. With the loop broken at the replica
+       gates (scratch copy) it showed 78 to 96 degrees of phase margin at 29 to 51 MHz over the corners.
+     - function at every corner with ramp_us = 100 (startup: 0 us)
+   * - R22
+     - Once lna_core has its layout key, a bench that probes a device stops with "no such device".
+     - serious
+     - The benches of signoff/lna.toml probe ports and nets only, and the damping resistor is read only by the
+       schematic's midpoint bench. Headroom, the replica ratio, the noise budget and alpha come from benches
+       run on the schematic under signoff/lna_schematic.toml, whose rows say that they are schematic figures.
+     - the sp and stages benches in CI
    * - C1
      - The damping that stage 1 needs stops LM from resonating, and no row notices.
      - serious
-     - The case held. The project's row lm_benefit asks NF at 4.2 GHz with LM shorted to exceed NF as built by
-       0.1 dB; it reads -0.06 dB (noise tt) with 1.5 ohm of damping, and -0.12, -0.70 and -1.9 dB with 3, 20
-       and 50 ohm. With M2's source near 1/gm2 the formula puts the current transfer near -C2/C1 at 4 GHz, so
-       the inductor inverts the midpoint current instead of peaking it. Still open, listed in
-       signoff/pending.
-     - noise tt (nf_lm_gain_db)
+     - The case held. The project row lm_benefit asks NF at 4.2 GHz with LM shorted to exceed NF as built by
+       0.1 dB; it reads -0.039 dB (noise tt). Still open, listed in signoff/pending.
+     - noise tt (lm_benefit)
    * - C2
      - Stage 1 needs about 1.75 V at the slow, low-resistance, hot, 1.62 V crossing.
      - serious
-     - The case held. At that crossing stage 1 runs at 9.1 mA against 6.7 mA at tt, and M2 keeps only 0.020 V
-       over VDSAT (make crossings, doc/crossings.rst). The project's headroom row reads 0.157 V at tt and at
-       least 0.106 V at every locked corner. A 1 mA rise in stage 1 gained 0.2 dB of noise figure but took the
-       ss_hot headroom to 0.039 V, so it was not kept. Still open, listed in signoff/pending.
-     - sp at every corner (headroom_v); make crossings (ss_lowrc_hot)
+     - Mended: with the DC-coupled stage 1 the crossing runs 8.3 mA in stage 1 and M2 keeps 0.251 V, and
+       ss_lowrc_hot is a corner of both configurations.
+     - op at ss_lowrc_hot (headroom)
    * - C3
      - The noise figure row left out M1's gate resistance.
      - serious
      - The noise post adds (Rg/Rs)(T/T0)((2 + A1)/(1 + A1))^2 to F at every frequency, with Rg from the drawn
-       finger geometry (80 fingers of 5 um by 0.15 um, 48 ohm/sq, contacted at both ends: 1.67 ohm) and A1
-       from the same run. It adds about 0.05 to F at tt.
+       finger geometry (80 fingers of 5 um by 0.15 um, 48 ohm/sq, contacted at both ends: 1.67 ohm). A1 is
+       taken from the input port, because the drawn core keeps only its ports, which makes the term a little
+       larger than from M1's gate.
      - noise at every corner (rg1_ohm); tests noise-gate-resistance and noise-gate-term
