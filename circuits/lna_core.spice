@@ -10,15 +10,8 @@ Xbias iref2 iref3 vdd vss lna_bias
 Xdist iref2 iref3 vg2 vg3 vdd vss lna_bias_dist
 
 * midpoint damping
-* 1.5 ohm across LM. Any larger value costs noise and input match, because the formula puts
-* the midpoint current transfer near -C2/C1 at 4 GHz; see doc/failures.rst.
-XRdamp lm_a lm_b sky130_fd_pr__res_generic_po w=40 l=1.25
-
-* wire loads
-* estimate, top-metal inductor ports
-Cw_lm_a lm_a vss 20f
-Cw_lm_b lm_b vss 20f
-* estimate, COUT to the output port
-Cw_rfout rfout vss 30f
+* 1.5 ohm across LM, the least damping that holds stage 1 stable; any more costs noise and input
+* match, and undamped the loop turns regenerative near 2.7 GHz (doc/noise.rst)
+XRdamp lm_a lm_b sky130_fd_pr__res_generic_po w=52.8 l=1.65
 
 .ends lna_core

@@ -40,16 +40,4 @@ XRD1_4 vdd s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
 * 235 ohm, sets the input match with gm1 and the load
 XRF1 s1_out g1 sky130_fd_pr__res_generic_po w=2 l=9.5
 
-* wire loads
-* estimate, pad route and the CIN bottom plate
-Cw_rfin rfin vss 110f
-* estimate
-Cw_g1 g1 vss 40f
-* estimate, route to the inductor port
-Cw_lm_a lm_a vss 40f
-* estimate, route to the inductor port
-Cw_lm_b lm_b vss 40f
-* estimate
-Cw_s1_out s1_out vss 40f
-
 .ends lna_stage1

@@ -59,19 +59,4 @@ XCOUT_6 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCOUT_7 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCOUT_8 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* wire loads
-* estimate, wiring and CC bottom plate
-CW1 s2_in vss 90f
-* estimate
-CW2 gate vss 30f
-* estimate
-CW3 g3 vss 20f
-* estimate
-CW4 drain vss 40f
-* estimate
-CW5 fba vss 20f
-* estimate, CF2 bottom plate
-CW6 fbb vss 240f
-* estimate, wiring and COUT bottom plate
-CW7 rfout vss 120f
 .ends
