@@ -62,7 +62,21 @@ check: test
 	$(VENV)/bin/python tests/skrf_check.py build/signoff/lna/spec/stability/*/lna.s2p || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-layout model datasheet:
+# Layout: Magic draws the core from the kit's generators, then DRC, LVS and extraction
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/lna_core.gds
+
+# Magic exits with status 0 even when its script fails, so the rule checks for the GDS instead
+$(LAYOUT_GDS): layout/lna_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log >&2; exit 1; }
+
+layout: $(LAYOUT_GDS)
+	signoff run signoff/lna_core.toml
+
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:
