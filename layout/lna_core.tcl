@@ -29,7 +29,7 @@ proc square {layer x y half} {
 # Via stack between two metals. Centres go on the 5 nm grid first: a contact that rounds to
 # less than its least size writes no cut to the GDS at all.
 proc stack {x y from to} {
-    set levels {m1 m2 m3 m4}
+    set levels {m1 m2 m3 m4 m5}
     set first [lsearch $levels $from]
     set last [lsearch $levels $to]
     for {set level $first} {$level < $last} {incr level} {
@@ -37,6 +37,7 @@ proc stack {x y from to} {
             0 { square m1 $x $y 0.16; square m2 $x $y 0.185; square via1 $x $y 0.13 }
             1 { square m2 $x $y 0.185; square m3 $x $y 0.19; square via2 $x $y 0.14 }
             2 { square m3 $x $y 0.19; square m4 $x $y 0.19; square via3 $x $y 0.16 }
+            3 { square m4 $x $y 0.6; square m5 $x $y 1.05; square via4 $x $y 0.59 }
         }
     }
 }
@@ -63,9 +64,22 @@ proc channel_top {name} {
     return [expr {$top + 0.5}]
 }
 
+# A lone via landing on met3 is below the least met3 area, so it gets a taller pad.
+proc landing {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.33}] [expr {$x + 0.19}] [expr {$y + 0.33}]
+}
+
 # met3 from (x, y) to the net's track in a channel, which must lie above or below
+# Nets listed in direct get no drop, and neither does anything with no channel named: the
+# block wires those itself.
 proc drop {name net x y} {
-    global track reach
+    global track reach direct
+    if {$name eq "" || $net in $direct} {
+        landing $x $y
+        return
+    }
     if {![info exists track($name,$net)]} { error "net $net has no track in channel $name" }
     set ybus $track($name,$net)
     rect m3 [expr {$x-0.15}] $y [expr {$x+0.15}] $ybus
@@ -171,6 +185,12 @@ proc mos {name type w l nf x y d g s chan} {
     rect m2 [expr {$x + 0.57 + $first_source * $pitch}] [expr {$ysource - $half}] $xsource [expr {$ysource + $half}]
     stack $xdrain $ydrain m2 m3
     stack $xsource $ysource m2 m3
+    global pin geometry
+    set pin($name,d) [list $xdrain $ydrain]
+    set pin($name,s) [list $xsource $ysource]
+    set geometry($name) [dict create x $x y $y width $ring_w height [expr {$w + 2 * $y0}] \
+        centre $centre pitch $pitch nf $nf ydrain $ydrain ysource $ysource \
+        ylow [expr {$y + 0.51}] yhigh [expr {$top + $above}]]
     drop $chan $d $xdrain $ydrain
     drop $chan $s $xsource $ysource
 
@@ -197,6 +217,8 @@ proc mos {name type w l nf x y d g s chan} {
         rect m3 [expr {$centre - 0.15}] [expr {$ylow - 0.045}] [expr {$centre + 0.15}] [expr {$yhigh + 0.045}]
     }
     set ygate [expr {[llength $highs] ? $yhigh + 0.045 : $ylow - 0.045}]
+    set pin($name,g) [list $centre $ygate]
+    set pin($name,glow) [list $centre [expr {$ylow - 0.045}]]
     drop $chan $g $centre $ygate
     return [expr {$ring_w + 2.4}]
 }
@@ -227,6 +249,10 @@ proc res {name kind w l x y r0 r1 chan} {
     set yfoot [expr {$y + $foot}]
     set xc [expr {$x + 0.565 + $w / 2.0}]
     set xside [expr {$xc + 0.8}]
+    global pin geometry
+    set pin($name,r0) [list $xc $yfoot]
+    set pin($name,r1) [list $xside $yhead]
+    set geometry($name) [dict create x $x y $y width [expr {1.13 + $w}] top $top xc $xc]
     stack $xc $yfoot m1 m3
     drop $chan $r0 $xc $yfoot
     stack $xc $yhead m1 m2
@@ -238,12 +264,14 @@ proc res {name kind w l x y r0 r1 chan} {
 
 # MIM array of columns x rows equal units, lower-left at (x, y). The top plates of a column
 # join on a met4 bar that rises to a bus above the array, the bottom-plate strips on a met4
-# bar that falls to a bus below it. Returns {x_left x_right y_top_bus y_bottom_bus}.
-proc mim {name w l columns rows x y} {
+# bar that falls to a bus below it; flipped, the top plates go down and the bottoms up.
+# Returns {x_left x_right y_top_plate_bus y_bottom_plate_bus}.
+proc mim {name w l columns rows x y {flip 0}} {
     set step_x [expr {$w + 4.0}]
     set step_y [expr {$l + 2.0}]
-    set ytop [expr {$y + $rows * $step_y + 1.5}]
-    set ybottom [expr {$y - 1.5}]
+    set yabove [expr {$y + $rows * $step_y + 1.5}]
+    set ybelow [expr {$y - 1.5}]
+    set last_top [expr {$y + ($rows - 1) * $step_y + $l}]
     for {set column 0} {$column < $columns} {incr column} {
         for {set row 0} {$row < $rows} {incr row} {
             set ux [expr {$x + $column * $step_x}]
@@ -253,20 +281,28 @@ proc mim {name w l columns rows x y} {
         }
         set ux [expr {$x + $column * $step_x}]
         set xt [expr {$ux + 0.395 + $w / 2.0}]
-        rect m4 [expr {$xt - 1.0}] [expr {$y + 1.0}] [expr {$xt + 1.0}] [expr {$ytop + 0.4}]
         set xb [expr {$ux + $w + 1.6}]
-        rect m4 [expr {$xb - 0.24}] [expr {$ybottom - 0.4}] [expr {$xb + 0.24}] [expr {$y + ($rows - 1) * $step_y + $l}]
+        if {$flip} {
+            rect m4 [expr {$xt - 1.0}] [expr {$ybelow - 0.4}] [expr {$xt + 1.0}] [expr {$last_top - 1.0}]
+            rect m4 [expr {$xb - 0.24}] [expr {$y + 0.06}] [expr {$xb + 0.24}] [expr {$yabove + 0.4}]
+        } else {
+            rect m4 [expr {$xt - 1.0}] [expr {$y + 1.0}] [expr {$xt + 1.0}] [expr {$yabove + 0.4}]
+            rect m4 [expr {$xb - 0.24}] [expr {$ybelow - 0.4}] [expr {$xb + 0.24}] $last_top
+        }
     }
     set x_right [expr {$x + $columns * $step_x}]
-    rect m4 [expr {$x - 2.0}] [expr {$ytop - 0.4}] $x_right [expr {$ytop + 0.4}]
-    rect m4 [expr {$x - 2.0}] [expr {$ybottom - 0.4}] $x_right [expr {$ybottom + 0.4}]
-    return [list [expr {$x - 2.0}] $x_right $ytop $ybottom]
+    rect m4 [expr {$x - 2.0}] [expr {$yabove - 0.4}] $x_right [expr {$yabove + 0.4}]
+    rect m4 [expr {$x - 2.0}] [expr {$ybelow - 0.4}] $x_right [expr {$ybelow + 0.4}]
+    if {$flip} {
+        return [list [expr {$x - 2.0}] $x_right $ybelow $yabove]
+    }
+    return [list [expr {$x - 2.0}] $x_right $yabove $ybelow]
 }
 
 # Rows
 
 # A row of devices on one baseline. Each entry is {kind name sizes nets}; kind is nfet,
-# pfet or res. Returns the row's height.
+# pfet, res, or space with its width as sizes. Returns the row's height.
 proc row {chan x y body entries} {
     set x_start $x
     set height 0
@@ -285,6 +321,9 @@ proc row {chan x y body entries} {
                 lassign $nets r0 r1
                 lassign [res $name $type $w $l $x $y $r0 $r1 $chan] used top
                 set height [expr {max($height, $top - $y)}]
+            }
+            space {
+                set used $sizes
             }
         }
         set x [expr {$x + $used}]
@@ -312,10 +351,11 @@ proc pdummy {name w l} {
 
 # The channel under a row: every net that the row drops to, plus the body net.
 proc row_nets {body entries} {
+    global direct
     set nets [list $body]
     foreach entry $entries {
         foreach net [lindex $entry 3] {
-            if {[lsearch $nets $net] < 0} { lappend nets $net }
+            if {[lsearch $nets $net] < 0 && $net ni $direct} { lappend nets $net }
         }
     }
     return $nets
@@ -355,72 +395,64 @@ proc mim_row {chan x y entries {pitch 1.0} {width 0.5}} {
     return $top
 }
 
-# Blocks
+# Point-to-point wiring
 
-# Replicas of M1, M2 and M3 at 1:20, drawn with the distribution alone or beside their RF
-# devices in the core
-proc replica {which prefix} {
-    # sizes and counts
-    set finger_w 5
-    set finger_l 0.15
-    set units {m1 4 m2 2 m3 2}
-    set nets [dict create \
-        m1 [list ${prefix}m1d ${prefix}g1 vss] \
-        m2 [list iref1 vg2 ${prefix}m2s] \
-        m3 [list ${prefix}d3 ${prefix}g3 vss]]
-    set sizes [list $finger_w $finger_l [dict get $units $which]]
-    return [list nfet ${prefix}x${which}r $sizes [dict get $nets $which]]
+proc path {layer width args} {
+    set half [expr {$width / 2.0}]
+    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
+        lassign [lrange $args $i [expr {$i + 3}]] x0 y0 x1 y1
+        set x0 [on_grid $x0]
+        set y0 [on_grid $y0]
+        set x1 [on_grid $x1]
+        set y1 [on_grid $y1]
+        rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+            [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
+    }
 }
 
-proc bias_dist_block {x y prefix replicas} {
-    set m1d ${prefix}m1d
-    set g1 ${prefix}g1
-    set m2s ${prefix}m2s
-    set s2g ${prefix}s2g
-    set p2g ${prefix}p2g
-    set d3 ${prefix}d3
-    set g3 ${prefix}g3
+proc at {key} {
+    global pin
+    return $pin($key)
+}
 
-    # sizes and counts
-    set finger_w 5
-    set finger_l 0.15
-    set m3_cascode 8
-    set decoupling {24.91 2 2}
-    set resistors [subst {
-        xrlm {generic 3 1.65}  {$m1d $m2s}
-        xrl2 {generic 1 16.5}  {$s2g $p2g}
-        xrd2 {generic 1 78}    {$p2g vss}
-        xrg1 {0p69 0.69 14.31} {iref1 $g1}
-        xrb1 {0p69 0.69 42.39} {$g1 vss}
-        xrg3 {0p69 0.69 28.35} {iref3 $g3}
-        xrb3 {0p69 0.69 93.88} {$g3 vss}
-        xrf1 {0p69 0.69 3.18}  {$g1 vg1}
-        xrf2 {0p69 0.69 3.18}  {iref2 vg2}
-        xrf3 {0p69 0.69 3.18}  {$g3 vg3}
-    }]
+proc port_at {net layer x y half} {
+    box [format %.3fum [expr {$x - $half}]] [format %.3fum [expr {$y - $half}]] \
+        [format %.3fum [expr {$x + $half}]] [format %.3fum [expr {$y + $half}]]
+    label $net c $layer
+    port make
+}
 
-    set unit [list $finger_w $finger_l]
-    set devices [list [dummy ${prefix}xdl $finger_w $finger_l]]
-    if {$replicas} {
-        lappend devices [replica m1 $prefix] [replica m2 $prefix]
+# Stripe positions along a device for extra strap taps: stripes of one parity, every step-th
+# one, kept 1.2 um clear of the gate's centre column and of any x in avoid.
+proc strap_taps {device parity step {avoid {}}} {
+    global geometry
+    set g $geometry($device)
+    set xs {}
+    for {set stripe [expr {$parity + $step / 4 * 2}]} {$stripe < [dict get $g nf]} {incr stripe $step} {
+        set x [expr {[dict get $g x] + 0.57 + $stripe * [dict get $g pitch]}]
+        set clear 1
+        foreach other [concat [dict get $g centre] $avoid] {
+            if {abs($x - $other) < 1.2} { set clear 0 }
+        }
+        if {$clear} { lappend xs $x }
     }
-    lappend devices [list nfet ${prefix}xm2g [concat $unit 1] [list iref2 iref2 $s2g]]
-    if {$replicas} {
-        lappend devices [replica m3 $prefix]
+    return $xs
+}
+
+# li across the gap between two guard rings, inside both ring strips
+proc ring_bridge {x0 y0 x1 y1} {
+    rect li $x0 $y0 $x1 $y1
+}
+
+# Blocks
+
+# Series chain of equal resistors as resistor-table entries, from the first node to the last
+proc chain {name sizes nodes} {
+    set table {}
+    for {set index 0} {$index + 1 < [llength $nodes]} {incr index} {
+        lappend table ${name}_[expr {$index + 1}] $sizes [lrange $nodes $index [expr {$index + 1}]]
     }
-    lappend devices \
-        [list nfet ${prefix}xmc3 [concat $unit $m3_cascode] [list iref3 vdd $d3]] \
-        [dummy ${prefix}xdr $finger_w $finger_l]
-    set y [channel_row ${prefix}devices $x $y vss $devices]
-
-    set y [channel_row ${prefix}resistors $x $y vss [resistor_entries $prefix $resistors]]
-
-    lassign $decoupling side columns rows
-    set y [mim_row ${prefix}decoupling $x $y [list \
-        [list ${prefix}xc1 $side $columns $rows vg1 vss] \
-        [list ${prefix}xc2 $side $columns $rows vg2 vss] \
-        [list ${prefix}xc3 $side $columns $rows vg3 vss]]]
-    return $y
+    return $table
 }
 
 # Spreads the units of several groups along a row so that each group's centroid sits near
@@ -445,11 +477,9 @@ proc bias_block {x y prefix} {
     set pair {15 2 2}
     set k_copies 8
     set vgs_unit {10 4 2}
-    set iref1_share 3
-    set iref3_share 4
-    set units {vn 2 vp 2 iref1 20 iref2 3 iref3 25 va 5}
-    set source_res {1p41 1.41 7.55}
-    set vgs_res {1p41 1.41 38.35}
+    set units {vn 2 vp 2 iref2 3 iref3 3 va 3}
+    set source_res {1p41 1.41 7.6}
+    set vgs_res {0p35 0.35 13.3}
     set vn ${prefix}vn
     set vp ${prefix}vp
     set ns ${prefix}ns
@@ -471,7 +501,7 @@ proc bias_block {x y prefix} {
         [list [list pfet ${prefix}xsp {1 20 1} [list $su vss vdd]]]]
     set y [channel_row ${prefix}mirror $x $y vdd $devices]
 
-    # beta multiplier pair with its K copies, and the VGS/R copies
+    # beta multiplier pair with its K copies, and the VGS/R pair
     lassign $pair pair_w pair_l
     lassign $vgs_unit vgs_w vgs_l
     set devices [concat \
@@ -482,10 +512,8 @@ proc bias_block {x y prefix} {
             [list ${prefix}xnc [expr {$k_copies - $k_copies / 2}] [list nfet x $pair [list $vp $vn $ns]]]]] \
         [list [dummy ${prefix}xndm $pair_w $pair_l]] \
         [list [dummy ${prefix}xnvl $vgs_w $vgs_l]] \
-        [interleave [list \
-            [list ${prefix}xnk $iref1_share [list nfet x $vgs_unit [list iref1 $va vss]]] \
-            [list ${prefix}xnv 1 [list nfet x $vgs_unit [list $va $va vss]]] \
-            [list ${prefix}xnm $iref3_share [list nfet x $vgs_unit [list iref3 $va vss]]]]] \
+        [list [list nfet ${prefix}xnv $vgs_unit [list $va $va vss]]] \
+        [list [list nfet ${prefix}xnm $vgs_unit [list iref3 $va vss]]] \
         [list [dummy ${prefix}xnvr $vgs_w $vgs_l]] \
         [list [list nfet ${prefix}xsn {2 0.5 1} [list $su $vn vss]]] \
         [list [list nfet ${prefix}xst {1 1 1} [list $vp $su vss]]] \
@@ -494,221 +522,379 @@ proc bias_block {x y prefix} {
     return [channel_row ${prefix}core $x $y vss $devices]
 }
 
-proc stage1_block {x y prefix core} {
-    set g1 ${prefix}g1
-    set g2 ${prefix}g2
-    set fm ${prefix}fm
-    set vb1 ${prefix}vb1
+proc bias_dist_block {x y prefix} {
+    foreach net {s2g d3 g3 t3 u3 q3 s3 p3 off} {
+        set $net ${prefix}$net
+    }
 
     # sizes and counts
-    set channel_form {4.0 0.3}
-    set finger_w 5
-    set finger_l 0.15
+    set unit {5 0.15}
+    set replica {5 0.15 2}
+    set long_unit {10 4 2}
+    set pair {5 1 2}
+    set mirror {10 2 4}
+    set drop_units 4
+    set sense_units 2
+    set tail_units 4
+    set decoupling {30 3 1}
+    set compensation {30 2 1}
+    set resistors [concat \
+        [list ${prefix}xrl2 {0p69 0.69 10.3} [list $s2g vss]] \
+        [chain ${prefix}xrr3 {generic 2 15.6} [list vdd ${prefix}rr3_1 ${prefix}rr3_2 ${prefix}rr3_3 $t3 $d3]] \
+        [chain ${prefix}xrq3 {0p69 0.69 13.0} [list vdd ${prefix}rq3_1 ${prefix}rq3_2 ${prefix}rq3_3 $u3 $q3]] \
+        [chain ${prefix}xrz {0p35 0.35 50} [list vdd ${prefix}rz_1 ${prefix}rz_2 $off]] \
+        [list ${prefix}xrf2 {0p69 0.69 3.28} {iref2 vg2}] \
+        [list ${prefix}xrf3 {0p69 0.69 3.28} [list $g3 vg3]]]
+
+    # cascode gate, M3's replica and the off-state devices
+    set devices [list \
+        [dummy ${prefix}xdl {*}$unit] \
+        [list nfet ${prefix}xm2g [concat $unit 1] [list iref2 iref2 $s2g]] \
+        [list nfet ${prefix}xm3r $replica [list $d3 $g3 vss]] \
+        [list nfet ${prefix}xpd3 [concat $unit 1] [list $g3 $off vss]] \
+        [list nfet ${prefix}xz {1 1 1} [list $off iref2 vss]] \
+        [dummy ${prefix}xdr {*}$unit]]
+    set y [channel_row ${prefix}devices $x $y vss $devices]
+
+    # drop reference, tail and the loop amplifier's pair
+    lassign $long_unit long_w long_l
+    set devices [list [dummy ${prefix}xndl $long_w $long_l]]
+    foreach {name count nets} [list \
+            xnd3 $drop_units [list iref3 iref3 vss] \
+            xns3 $sense_units [list $q3 iref3 vss] \
+            xnt3 $tail_units [list $s3 iref3 vss]] {
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend devices [list nfet ${prefix}${name}_$index $long_unit $nets]
+        }
+    }
+    lappend devices \
+        [dummy ${prefix}xndr $long_w $long_l] \
+        [list nfet ${prefix}xa3_t $pair [list $p3 $t3 $s3]] \
+        [list nfet ${prefix}xa3_u $pair [list $g3 $u3 $s3]]
+    set y [channel_row ${prefix}long $x $y vss $devices]
+
+    # the loop amplifier's pfet mirror
+    lassign $mirror mirror_w mirror_l
+    set devices [list \
+        [pdummy ${prefix}xpdl $mirror_w $mirror_l] \
+        [list pfet ${prefix}xl3_d $mirror [list $p3 $p3 vdd]] \
+        [list pfet ${prefix}xl3_o $mirror [list $g3 $p3 vdd]] \
+        [pdummy ${prefix}xpdr $mirror_w $mirror_l]]
+    set y [channel_row ${prefix}mirror $x $y vdd $devices]
+
+    set y [channel_row ${prefix}resistors $x $y vss [resistor_entries "" $resistors]]
+
+    set arrays {}
+    foreach {name sizes top bottom} [list \
+            xcp3 $compensation $g3 vss \
+            xc2 $decoupling vg2 vss \
+            xc3 $decoupling vg3 vss] {
+        lappend arrays [concat ${prefix}$name $sizes $top $bottom]
+    }
+    return [mim_row ${prefix}decoupling $x $y $arrays]
+}
+
+# Stage 1 stands as one column over the input coupling array: M1, the damping resistor, M2
+# and RD1 are stacked so that lm_a, lm_b and s1_out are short met3 stubs between them.
+# Returns {x_right y_top x_s1_out y_s1_out}, the last two where s1_out rises on met5.
+proc stage1_block {x y} {
+    global pin geometry
+
+    # sizes and counts
+    set finger {5 0.15}
     set m1_fingers 80
-    set m2_fingers 40
-    set coupling {28.87 3 3}
-    set feedback_cap {28.87 3 3}
-    set gate2_cap {24.91 2 2}
-    set feed_cap {28.05 5 5}
+    set m2_fingers 60
+    set unit 30
+    set input_cap {2 4}
+    set gate2_cap {1 3}
+    set feedback {generic 2 9.5}
     set damping {generic 52.8 1.65}
-    set resistors [subst {
-        xrf1 {generic 2 9.3}    {$fm $g1}
-        xrsh {generic 2 8.04}   {$vb1 $fm}
-        xrg1 {0p69 0.69 1.21}   {vg1 $vb1}
-        xrd1 {generic 10 25.75} {vdd s1_out}
-        xrg2 {0p35 0.35 1.16}   {vg2 $g2}
-    }]
+    set gate2_res {0p35 0.35 1}
+    set load {5p73 5.73 6.2}
+    set load_strips 4
+    set ring_gap 0.73
 
-    set y [channel_row ${prefix}resistors $x $y vss [resistor_entries $prefix $resistors] {*}$channel_form]
+    # input coupling and M2's gate decoupling
+    set base [expr {$y + 4.0}]
+    lassign [mim xcin $unit $unit {*}$input_cap [expr {$x + 3.0}] $base] cin_left cin_right g1_bus rfin_bus
+    path m4 0.8 0 $rfin_bus $cin_left $rfin_bus
+    set x_cg2 [expr {$cin_right + 5.0}]
+    lassign [mim xcg2 $unit $unit {*}$gate2_cap $x_cg2 $base] cg2_left cg2_right g2_bus vss_bus
+    stack [expr {$cg2_right - 1.0}] $vss_bus m3 m4
+    drop shared vss [expr {$cg2_right - 1.0}] $vss_bus
 
-    # M1 and M2 with their replicas, the damping resistor between them in the core
-    set unit [list $finger_w $finger_l]
-    set devices [list [dummy ${prefix}xd1l $finger_w $finger_l]]
-    if {$core} {
-        lappend devices [replica m1 d_]
+    # M1 and RF1 on a channel of their own
+    channel s1_m1 [expr {$g1_bus + 2.0}] {vss}
+    set ym1 [expr {[channel_top s1_m1] + 2.0}]
+    row s1_m1 $x $ym1 vss [list \
+        [list res xrf1 $feedback {g1 s1_out}] \
+        [list nfet xm1 [concat $finger $m1_fingers] {lm_a g1 vss}]]
+    foreach key {xm1,glow xrf1,r0} {
+        lassign [at $key] px py
+        path m3 0.4 $px $py $px $g1_bus
+        stack $px $g1_bus m3 m4
     }
-    lappend devices \
-        [list nfet ${prefix}xm1 [concat $unit $m1_fingers] [list lm_a $g1 vss]] \
-        [dummy ${prefix}xd1r $finger_w $finger_l]
-    if {$core} {
-        lappend devices [list res xrdamp $damping {lm_a lm_b}]
-    }
-    lappend devices \
-        [dummy ${prefix}xd2l $finger_w $finger_l] \
-        [list nfet ${prefix}xm2 [concat $unit $m2_fingers] [list s1_out $g2 lm_b]]
-    if {$core} {
-        lappend devices [replica m2 d_]
-    }
-    lappend devices [dummy ${prefix}xd2r $finger_w $finger_l]
-    set y [channel_row ${prefix}devices $x $y vss $devices {*}$channel_form]
 
-    set arrays {}
-    foreach {name sizes top bottom} [list \
-            xcin $coupling $g1 rfin \
-            xcg2 $gate2_cap $g2 vss \
-            xcf1 $feedback_cap s1_out $fm \
-            xcb1 $feed_cap $vb1 vss] {
-        lappend arrays [concat ${prefix}$name $sizes $top $bottom]
+    # damping resistor, M2 and RD1 stacked over M1
+    set m1 $geometry(xm1)
+    set xd [dict get $m1 x]
+    set ydamp [expr {$ym1 + [dict get $m1 height] + $ring_gap}]
+    res xrdamp {*}$damping $xd $ydamp lm_a lm_b ""
+    set damp $geometry(xrdamp)
+    set ym2 [expr {[dict get $damp top] + $ring_gap}]
+    set xm2 [expr {$xd + 2.0}]
+    mos xm2 nfet {*}$finger $m2_fingers $xm2 $ym2 s1_out g2 lm_b ""
+    set m2 $geometry(xm2)
+    set yload [expr {$ym2 + [dict get $m2 height] + $ring_gap}]
+    set xload $xm2
+    set load_top 0
+    for {set strip 1} {$strip <= $load_strips} {incr strip} {
+        lassign [res xrd1_$strip {*}$load $xload $yload s1_out vdd ""] used top
+        set xload [expr {$xload + $used - 1.0}]
+        set load_top [expr {max($load_top, $top)}]
     }
-    return [mim_row ${prefix}caps $x $y $arrays {*}$channel_form]
+    set x_rg2 [expr {$xm2 + [dict get $m2 width] + 2.4}]
+    res xrg2 {*}$gate2_res $x_rg2 $ym2 vg2 g2 ""
+
+    # guard rings tied down to M1's, whose row bar reaches vss
+    set damp_right [expr {$xd + [dict get $damp width]}]
+    ring_bridge [expr {$xd + 0.3}] [expr {$ydamp - $ring_gap - 0.05}] [expr {$xd + 0.6}] [expr {$ydamp + 0.05}]
+    ring_bridge [expr {$xm2 + 0.3}] [expr {[dict get $damp top] - 0.2}] [expr {$xm2 + 0.6}] [expr {$ym2 + 0.05}]
+    for {set strip 1} {$strip <= $load_strips} {incr strip} {
+        set left [dict get $geometry(xrd1_$strip) x]
+        ring_bridge [expr {$left + 0.3}] [expr {$yload - $ring_gap - 0.05}] [expr {$left + 0.6}] [expr {$yload + 0.05}]
+    }
+    set m2_right [expr {$xm2 + [dict get $m2 width]}]
+    ring_bridge [expr {$m2_right - 0.05}] [expr {$ym2 + 0.8}] [expr {$x_rg2 + 0.05}] [expr {$ym2 + 1.1}]
+
+    # lm_a from M1's drain strap and lm_b from M2's source strap to the damping resistor
+    set avoid [list [dict get $damp xc] [expr {[dict get $damp xc] + 0.8}]]
+    lassign [at xrdamp,r0] - ya
+    lassign [at xrdamp,r1] - yb
+    foreach xs [strap_taps xm1 0 8 $avoid] {
+        path m3 0.4 $xs [dict get $m1 ydrain] $xs $ya
+        stack $xs [dict get $m1 ydrain] m2 m3
+        stack $xs $ya m1 m3
+    }
+    foreach xs [strap_taps xm2 1 8 $avoid] {
+        path m3 0.4 $xs $yb $xs [dict get $m2 ysource]
+        stack $xs $yb m1 m3
+        stack $xs [dict get $m2 ysource] m2 m3
+    }
+    set pad_a [expr {$xd + 42.0}]
+    set pad_b [expr {$xd + 49.0}]
+    foreach {xp yp} [list $pad_a $ya $pad_b $yb] {
+        stack $xp $yp m1 m5
+        landing $xp $yp
+    }
+    port_at lm_a metal5 $pad_a $ya 0.5
+    port_at lm_b metal5 $pad_b $yb 0.5
+
+    # s1_out: M2's drain strap up to the feet of RD1, a met4 bar over them to RF1's head
+    set ybar [expr {$ym2 + [dict get $m2 height] + $ring_gap / 2.0}]
+    set taps {}
+    for {set strip 1} {$strip <= $load_strips} {incr strip} {
+        lassign [at xrd1_$strip,r0] xc yfoot
+        set best {}
+        foreach xs [strap_taps xm2 0 2] {
+            if {$best eq "" || abs($xs - $xc) < abs($best - $xc)} { set best $xs }
+        }
+        path m3 0.4 $best [dict get $m2 ydrain] $best $yfoot
+        path m3 0.7 $best $yfoot $xc $yfoot
+        stack $best [dict get $m2 ydrain] m2 m3
+        stack $best $ybar m3 m4
+        lappend taps $best
+    }
+    lassign [at xrf1,r1] xh yh
+    stack $xh $yh m3 m4
+    path m4 0.5 $xh $yh $xh $ybar [lindex $taps end] $ybar
+    set x_rise [lindex $taps 1]
+    stack $x_rise $ybar m4 m5
+
+    # g2: M2's gate, RG2's head and the decoupling array's bus
+    lassign [at xm2,g] xg yg
+    lassign [at xrg2,r1] xr yr
+    set x_down [expr {$cg2_left + 0.5}]
+    stack $xg $yg m3 m4
+    stack $xr $yr m3 m4
+    path m4 0.4 $xg $yg $x_down $yg $x_down $g2_bus
+    path m4 0.4 $xr $yr $xr $yg
+
+    # vdd and vg2 on a channel above the column
+    channel s1_top [expr {max($load_top, [dict get $geometry(xrg2) top]) + 2.0}] {vdd vg2}
+    for {set strip 1} {$strip <= $load_strips} {incr strip} {
+        drop s1_top vdd {*}[at xrd1_$strip,r1]
+    }
+    drop s1_top vg2 {*}[at xrg2,r0]
+
+    return [list $cg2_right [channel_top s1_top] $x_rise $ybar]
 }
 
-proc stage2_block {x y prefix core} {
-    set gate ${prefix}gate
-    set g3 ${prefix}g3
-    set drain ${prefix}drain
-    set fba ${prefix}fba
-    set fbb ${prefix}fbb
+# Stage 2: one row on the shared channel, with the gate-side resistors and M3 under CC, then
+# RD2 and RF2A; CC, COUT and CF2 stand above it, each flipped so that its bus on the row's
+# side is the RF net that the row needs. Returns the right edge, then where rfout and s2_in
+# leave their arrays' far buses: {x_right x_rfout y_rfout x_s2_in y_s2_in}.
+proc stage2_block {x y} {
+    global pin geometry
 
     # sizes and counts
-    set channel_form {4.0 0.3}
-    set finger_w 5
-    set finger_l 0.15
+    set finger {5 0.15}
     set m3_fingers 40
-    set coupling {20.87 3 3}
-    set feedback_cap {24.25 5 5}
-    set output_cap {28.87 3 3}
-    set resistors [subst {
-        xrg   {0p69 0.69 5.14} {vg3 $gate}
-        xrs   {generic 10 3}   {$gate $g3}
-        xrf2b {generic 2 24}   {$fbb $gate}
-        xrf2a {generic 2 24}   {$drain $fba}
-        xrd2  {generic 10 20}  {vdd $drain}
-    }]
+    set unit 30
+    set coupling {2 2}
+    set output_cap {2 4}
+    set feedback_cap {4 4}
+    set spacer 24
 
-    set y [channel_row ${prefix}resistors $x $y vss [resistor_entries $prefix $resistors] {*}$channel_form]
+    set yrow [expr {$y + 2.0}]
+    set height [row shared $x $yrow vss [list \
+        [list res xrf2b {generic 2 24} {fbb gate}] \
+        [list res xrg {0p69 0.69 5.3} {vg3 gate}] \
+        [list res xrs {generic 10 3} {g3 gate}] \
+        [list nfet xm3 [concat $finger $m3_fingers] {drain g3 vss}] \
+        [list res xrd2 {generic 10 20} {vdd drain}] \
+        [list space gap $spacer {}] \
+        [list res xrf2a {generic 2 24} {drain fba}]]]
 
-    set unit [list $finger_w $finger_l]
-    set devices [list [dummy ${prefix}xd3l $finger_w $finger_l]]
-    lappend devices [list nfet ${prefix}xm3 [concat $unit $m3_fingers] [list $drain $g3 vss]]
-    if {$core} {
-        lappend devices [replica m3 d_]
+    set ymim [expr {$yrow + $height + 4.0}]
+    lassign [mim xcc $unit $unit {*}$coupling [expr {$x + 8.0}] $ymim 1] cc_left cc_right gate_bus s2_in_bus
+    lassign [mim xcout $unit $unit {*}$output_cap [expr {$cc_right + 6.0}] $ymim 1] out_left out_right drain_bus rfout_bus
+    lassign [mim xcf2 $unit $unit {*}$feedback_cap [expr {$out_right + 6.0}] $ymim 1] cf2_left cf2_right fba_bus fbb_bus
+
+    # gate: the three heads up to CC's bus
+    set xs {}
+    foreach name {xrf2b xrg xrs} {
+        lassign [at $name,r1] px py
+        stack $px $py m3 m4
+        path m4 0.4 $px $py $px $gate_bus
+        lappend xs $px
     }
-    lappend devices [dummy ${prefix}xd3r $finger_w $finger_l]
-    set y [channel_row ${prefix}devices $x $y vss $devices {*}$channel_form]
+    path m4 0.8 [lindex $xs 0] $gate_bus $cc_left $gate_bus
 
-    set arrays {}
-    foreach {name sizes top bottom} [list \
-            xcc $coupling $gate s2_in \
-            xcf2 $feedback_cap $fba $fbb \
-            xcout $output_cap $drain rfout] {
-        lappend arrays [concat ${prefix}$name $sizes $top $bottom]
+    # g3: RS's foot to M3's lower gate row
+    lassign [at xrs,r0] px py
+    lassign [at xm3,glow] gx gy
+    stack $px $py m3 m4
+    stack $gx $gy m3 m4
+    path m4 0.4 $px $py $px $gy $gx $gy
+
+    # drain: M3's strap, RD2's head, RF2A's foot and COUT's bus
+    set m3 $geometry(xm3)
+    set ydrain [dict get $m3 ydrain]
+    lassign [at xm3,d] dx dy
+    stack $dx $dy m3 m4
+    foreach tap [strap_taps xm3 0 4] {
+        stack $tap $ydrain m2 m4
+        landing $tap $ydrain
     }
-    return [mim_row ${prefix}caps $x $y $arrays {*}$channel_form]
+    lassign [at xrd2,r1] hx hy
+    lassign [at xrf2a,r0] fx fy
+    set x_up [expr {$out_left + 1.0}]
+    stack $hx $hy m3 m4
+    stack $fx $fy m3 m4
+    path m4 0.8 $dx $ydrain $fx $ydrain
+    path m4 0.6 $hx $hy $hx $ydrain
+    path m4 0.6 $fx $fy $fx $ydrain
+    path m4 0.8 $x_up $ydrain $x_up $drain_bus
+
+    # fba: RF2A's head along under COUT's bus to CF2's
+    lassign [at xrf2a,r1] ax ay
+    set y_fba [expr {$drain_bus - 2.4}]
+    set x_fba [expr {$cf2_left + 3.0}]
+    stack $ax $ay m3 m4
+    path m4 0.5 $ax $ay $ax $y_fba $x_fba $y_fba $x_fba $fba_bus
+
+    # fbb: RF2B's foot over the arrays on met5 to CF2's far bus
+    lassign [at xrf2b,r0] bx by
+    set y_fbb [expr {$fbb_bus + 4.5}]
+    set x_fbb [expr {$cf2_left + 5.0}]
+    stack $bx $by m3 m5
+    path m5 1.6 $bx $by $bx $y_fbb $x_fbb $y_fbb
+    stack $x_fbb $y_fbb m4 m5
+    path m4 0.8 $x_fbb $y_fbb $x_fbb $fbb_bus
+
+    set x_out [expr {$out_right + 1.0}]
+    path m4 0.8 $out_right $rfout_bus $x_out $rfout_bus
+    return [list $cf2_right $x_out $rfout_bus [expr {$cc_left + 8.0}] $s2_in_bus]
 }
 
-# p+ tap strip tied to vss, dropped to the channel below
-proc substrate_tie {chan x0 x1 y} {
-    rect psd $x0 $y $x1 [expr {$y + 1.0}]
-    rect psc [expr {$x0 + 0.3}] [expr {$y + 0.25}] [expr {$x1 - 0.3}] [expr {$y + 0.42}]
-    rect li [expr {$x0 + 0.2}] [expr {$y + 0.17}] [expr {$x1 - 0.2}] [expr {$y + 0.83}]
-    rect mcon [expr {$x0 + 0.3}] [expr {$y + 0.58}] [expr {$x1 - 0.3}] [expr {$y + 0.75}]
-    rect m1 [expr {$x0 + 0.2}] [expr {$y + 0.5}] [expr {$x1 - 0.2}] [expr {$y + 0.83}]
-    stack [expr {$x0 + 0.5}] [expr {$y + 0.665}] m1 m3
-    drop $chan vss [expr {$x0 + 0.5}] [expr {$y + 0.665}]
-}
-
-# met5 pad over a track, for the inductor ports
-proc top_pad {chan net x} {
-    global track reach
-    set y $track($chan,$net)
-    square m4 $x $y 0.8
-    square m5 $x $y 1.5
-    square via4 $x $y 0.59
-    lappend reach($chan) $x
-    box [format %.3fum [expr {$x - 1.0}]] [format %.3fum [expr {$y - 1.0}]] \
-        [format %.3fum [expr {$x + 1.0}]] [format %.3fum [expr {$y + 1.0}]]
-    label $net c metal5
-    port make
-}
-
-proc label_track {chan net x} {
-    global track
-    set y $track($chan,$net)
-    box [format %.3fum [expr {$x - 0.25}]] [format %.3fum [expr {$y - 0.1}]] \
-        [format %.3fum [expr {$x + 0.25}]] [format %.3fum [expr {$y + 0.1}]]
-    label $net c metal4
-    port make
-}
-
-# The core: bias and distribution at the bottom, the tie and a shared channel above them,
-# then stage 1 from the input edge and stage 2 toward the output edge. Stage 1's channels
-# and the bias side share the trunks at the left edge; stage 2 has its own between the
-# stages, which reach down to the shared channel.
+# The core: bias and distribution at the bottom under a shared channel of vdd, vss, vg2 and
+# vg3, then stage 1 from the input edge and stage 2 toward the output edge. The bias side
+# shares the trunks at the left edge; stage 1 has its own column at its left.
 proc core_cell {} {
-    global extent track
+    global extent direct
     new_cell lna_core
+    set direct {rfin g1 lm_a lm_b s1_out g2 s2_in gate g3 drain fba fbb rfout}
     set trunks_left 0.5
     set x 60.0
     set y [bias_block $x 0 b_]
-    set y [bias_dist_block $x $y d_ 0]
-    set bias_right $extent
-    channel shared $y {vdd vss vg1 vg2 vg3 iref1 d_m1d d_g1 d_m2s d_d3 d_g3}
-    set y [expr {[channel_top shared] + 2.0}]
-    substrate_tie shared $x $bias_right $y
-    set y [expr {$y + 4.0}]
+    set y [bias_dist_block $x $y d_]
+    channel shared $y {vdd vss vg2 vg3}
+    set y [channel_top shared]
 
-    set extent 0
     set column1 [expr {$x - 10.0}]
-    set x1 [expr {$column1 + 40.0}]
-    set s1_top [stage1_block $x1 $y s1_ 1]
-    set column2 [expr {$extent + 4.0}]
-    set x2 [expr {$column2 + 40.0}]
-    set s2_top [stage2_block $x2 $y s2_ 1]
-    set right $extent
+    lassign [stage1_block $x $y] s1_right s1_top x_rise y_rise
+    lassign [stage2_block [expr {$s1_right + 8.0}] $y] s2_right x_out y_out x_in y_in
 
-    channel s1_ports [expr {$s1_top + 2.0}] {lm_a lm_b} 4.0
-    top_pad s1_ports lm_a [expr {$x1 + 40.0}]
-    top_pad s1_ports lm_b [expr {$x1 + 60.0}]
+    # rfout leaves over CF2 on met5; s1_out rises on met5 and meets the top edge beside s2_in
+    set y_edge [expr {max($s1_top + 3.0, $y_out + 12.0)}]
+    set y_run [expr {$y_edge - 3.2}]
+    path m4 0.8 $x_out $y_out $x_out $y_run
+    stack $x_out $y_run m4 m5
+    path m4 0.8 $x_in $y_in $x_in $y_edge
+    set x_label [expr {$x_in - 7.0}]
+    path m5 1.6 $x_rise $y_rise $x_rise [expr {$y_edge - 0.8}] $x_label [expr {$y_edge - 0.8}]
 
     finish_channels [list \
         [list $trunks_left {b_* d_* shared}] \
-        [list $column1 {s1_* shared} 2.0] \
-        [list $column2 {s2_* shared} 2.0]]
+        [list $column1 {s1_* shared} 2.0]]
+
+    set right [expr {$extent + 2.0}]
+    path m5 1.6 $x_out $y_run $right $y_run
 
     foreach net {vdd vss} {
         port_label $net $trunks_left
     }
-    set y $track(s1_caps,rfin)
-    rect m4 0.0 [expr {$y - 0.15}] $column1 [expr {$y + 0.15}]
-    label_track s1_caps rfin 0.5
-    label_track s1_caps s1_out [expr {$column1 - 0.25}]
-    label_track s2_caps s2_in [expr {$column2 + 1.0}]
-    label_track s2_caps rfout [expr {$right - 2.5}]
+    port_at rfin metal4 0.5 [expr {$y + 2.5}] 0.3
+    port_at rfout metal5 [expr {$right - 0.8}] $y_run 0.5
+    port_at s1_out metal5 $x_label [expr {$y_edge - 0.8}] 0.5
+    port_at s2_in metal4 $x_in [expr {$y_edge - 0.4}] 0.3
 }
 
-
 proc new_cell {name} {
-    global track reach extent track_width
+    global track reach extent track_width pin geometry
     array unset track
     array unset reach
     array unset track_width
+    array unset pin
+    array unset geometry
     set extent 0
     load $name
 }
 
 # A block alone as a cell of its own, its ports on met4 at the left edge
 proc block_cell {name ports body} {
+    global direct
     new_cell $name
+    set direct {}
     {*}$body
     finish_channels {{0.5 *}}
     foreach port $ports { port_label $port 0.5 }
 }
 
+set direct {}
 if {[info exists procs_only]} return
 
 file mkdir build/layout
 cd build/layout
 file delete {*}[glob -nocomplain *.mag]
 
-# each block alone as well, for block-level checks
+# the bias blocks alone as well, for block-level checks
 if {[info exists env(LAYOUT_BLOCKS)]} {
     set x 40.0
     foreach {cell ports body} [list \
-            lna_bias {iref1 iref2 iref3 vdd vss} [list bias_block $x 0 b_] \
-            lna_bias_dist {iref1 iref2 iref3 vg1 vg2 vg3 vdd vss} [list bias_dist_block $x 0 d_ 1] \
-            lna_stage1 {rfin s1_out lm_a lm_b vg1 vg2 vdd vss} [list stage1_block $x 0 s1_ 0] \
-            lna_stage2 {s2_in rfout vg3 vdd vss} [list stage2_block $x 0 s2_ 0]] {
+            lna_bias {iref2 iref3 vdd vss} [list bias_block $x 0 b_] \
+            lna_bias_dist {iref2 iref3 vg2 vg3 vdd vss} [list bias_dist_block $x 0 d_]] {
         block_cell $cell $ports $body
         gds write $cell.gds
     }
