@@ -1,10 +1,11 @@
 # Magic batch script that draws lna_core and writes build/layout/lna_core.gds
 
-# Every net runs on met4 tracks in a channel under each row of devices. A terminal reaches
-# its track by a met3 drop with a via3 at the track, and the tracks of one net in several
-# channels are joined by a met3 trunk in a column at the left of the rows. Devices come from
-# the kit's generators, each in its own guard ring; the rings of a row are joined by a met1
-# bar along their bottom edge. With LAYOUT_BLOCKS set, each block is also written alone.
+# Bias and supply nets run on met4 tracks in a channel under each row of devices. A terminal
+# reaches its track by a met3 drop, and the tracks of one net in several channels are joined
+# by a met3 trunk in a column at the left of the rows. The RF nets stay off the channels:
+# their blocks wire them point to point, on met3 stubs between stacked devices and on met4
+# and met5 above. Devices come from the kit's generators, each in its own guard ring. With
+# LAYOUT_BLOCKS set, the two bias blocks are also written alone.
 
 # Geometry primitives
 
