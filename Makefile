@@ -54,7 +54,7 @@ test: $(VENV)/bin/python
 	$(VENV)/bin/python tests/skrf_check.py tests/cases/attenuator_3db_*.s2p tests/cases/*stable*.s2p build/tests/twoport/active_twoport.s2p
 
 # Every configuration in signoff/, whole; the cross-check also reads the amplifier's own Touchstone files
-check: test
+check: test build/layout/lna_core.gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
