@@ -597,7 +597,8 @@ proc bias_dist_block {x y prefix} {
 
 # Stage 1 stands as one column over the input coupling array: M1, the damping resistor, M2
 # and RD1 are stacked so that lm_a, lm_b and s1_out are short met3 stubs between them.
-# Returns {x_right y_top x_s1_out y_s1_out}, the last two where s1_out rises on met5.
+# Returns {x_right y_top x_s1_out y_s1_out x_lm_a y_lm_a x_lm_b y_lm_b}, where s1_out rises
+# on met5 and where lm_a and lm_b leave the damping resistor on met5.
 proc stage1_block {x y} {
     global pin geometry
 
@@ -688,8 +689,6 @@ proc stage1_block {x y} {
         stack $xp $yp m1 m5
         landing $xp $yp
     }
-    port_at lm_a metal5 $pad_a $ya 0.5
-    port_at lm_b metal5 $pad_b $yb 0.5
 
     # s1_out: M2's drain strap up to the feet of RD1, a met4 bar over them to RF1's head
     set ybar [expr {$ym2 + [dict get $m2 height] + $ring_gap / 2.0}]
@@ -728,7 +727,7 @@ proc stage1_block {x y} {
     }
     drop s1_top vg2 {*}[at xrg2,r0]
 
-    return [list $cg2_right [channel_top s1_top] $x_rise $ybar]
+    return [list $cg2_right [channel_top s1_top] $x_rise $ybar $pad_a $ya $pad_b $yb]
 }
 
 # Stage 2: one row on the shared channel, with the gate-side resistors and M3 under CC, then
@@ -834,17 +833,23 @@ proc core_cell {} {
     set y [channel_top shared]
 
     set column1 [expr {$x - 10.0}]
-    lassign [stage1_block $x $y] s1_right s1_top x_rise y_rise
+    lassign [stage1_block $x $y] s1_right s1_top x_rise y_rise x_lm_a y_lm_a x_lm_b y_lm_b
     lassign [stage2_block [expr {$s1_right + 8.0}] $y] s2_right x_out y_out x_in y_in
 
-    # rfout leaves over CF2 on met5; s1_out rises on met5 and meets the top edge beside s2_in
+    # Ports on the top edge: lm_a and lm_b straight up on met5, s1_out up on met5 and along
+    # the edge on met4 to its label beside s2_in's. rfout leaves over CF2 on met5.
     set y_edge [expr {max($s1_top + 3.0, $y_out + 12.0)}]
+    set y_label [expr {$y_edge - 0.8}]
     set y_run [expr {$y_edge - 3.2}]
+    path m5 1.6 $x_lm_a $y_lm_a $x_lm_a $y_edge
+    path m5 1.6 $x_lm_b $y_lm_b $x_lm_b $y_edge
     path m4 0.8 $x_out $y_out $x_out $y_run
     stack $x_out $y_run m4 m5
     path m4 0.8 $x_in $y_in $x_in $y_edge
     set x_label [expr {$x_in - 7.0}]
-    path m5 1.6 $x_rise $y_rise $x_rise [expr {$y_edge - 0.8}] $x_label [expr {$y_edge - 0.8}]
+    path m5 1.6 $x_rise $y_rise $x_rise $y_label
+    stack $x_rise $y_label m4 m5
+    path m4 0.8 $x_rise $y_label $x_label $y_label
 
     finish_channels [list \
         [list $trunks_left {b_* d_* shared}] \
@@ -858,7 +863,9 @@ proc core_cell {} {
     }
     port_at rfin metal4 0.5 [expr {$y + 2.5}] 0.3
     port_at rfout metal5 [expr {$right - 0.8}] $y_run 0.5
-    port_at s1_out metal5 $x_label [expr {$y_edge - 0.8}] 0.5
+    port_at lm_a metal5 $x_lm_a $y_label 0.5
+    port_at lm_b metal5 $x_lm_b $y_label 0.5
+    port_at s1_out metal4 $x_label $y_label 0.3
     port_at s2_in metal4 $x_in [expr {$y_edge - 0.4}] 0.3
 }
 
