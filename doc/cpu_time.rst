@@ -52,3 +52,40 @@ runs the runs of a bench side by side, so the wall time can be shorter than the 
 The function bench at ss_cold with ramp_us = 100 (finding R7) took 4.8 CPU seconds for 7785 points. A whole
 `signoff run signoff/lna.toml`, with the four corners, the mismatch samples and the planted fault, took 22 s of
 wall time on the same machine.
+
+Layout checks
+=============
+
+CPU seconds (user plus system) of drawing and checking the core, under /usr/bin/time on the same 8-core machine,
+on commit 721dad4 (2026-12-24). DRC runs both the kit's KLayout deck and Magic's full rules.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Command
+     - CPU s
+     - Wall s
+   * - Drawing
+     - `make -B build/layout/lna_core.gds`
+     - 3.5
+     - 3.5
+   * - DRC
+     - `signoff run signoff/lna_core.toml --only drc`
+     - 36.1
+     - 29.1
+   * - LVS
+     - `signoff run signoff/lna_core.toml --only lvs`
+     - 6.7
+     - 6.1
+   * - Extraction (pex check)
+     - `signoff run signoff/lna_core.toml --only pex`
+     - 6.1
+     - 5.4
+   * - Extraction alone
+     - `signoff extract signoff/lna_core.toml`
+     - 6.2
+     - 5.6
+
+A whole `signoff run signoff/lna_core.toml`, with S21 at three corners on the extracted core and the planted
+replica fault, took 60.6 CPU seconds and 43 s of wall time.
