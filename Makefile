@@ -7,6 +7,8 @@ SCHEMATIC_BENCHES := op budget midpoint
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ss_lowrc_hot ff_lowv_cold ff_highrc_cold
 VENV := build/venv
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/lna_core.gds
 PYTHON ?= /usr/bin/python3
 
 # CORNER takes a corner's name or its process (tt, ss, ff); VDD and TEMP override its supply and temperature.
@@ -24,10 +26,10 @@ run_benches = signoff sim $(CONFIG) $(BENCHES) --corner $(1) || status=1; \
 
 .PHONY: typ corners mismatch crossings test check layout model datasheet clean
 
-typ:
+typ: $(LAYOUT_GDS)
 	@status=0; $(call run_benches,tt); exit $$status
 
-corners:
+corners: $(LAYOUT_GDS)
 ifeq ($(CORNER)$(VDD)$(TEMP),)
 	@status=0; for corner in $(CORNERS) $(CROSSINGS); do $(call run_benches,$$corner); done; \
 	$(MAKE) --no-print-directory mismatch || status=1; exit $$status
@@ -35,12 +37,12 @@ else
 	@status=0; $(call run_benches,$(corner_name) $(corner_at)); exit $$status
 endif
 
-mismatch:
+mismatch: $(LAYOUT_GDS)
 	@status=0; signoff sim $(CONFIG) sp --corner tt --samples 30 || status=1; \
 	signoff sim $(CONFIG) stages --corner ss_hot --samples 30 || status=1; exit $$status
 
 # The crossings of the ranges alone; CI runs them with the other corners
-crossings:
+crossings: $(LAYOUT_GDS)
 	@status=0; for corner in $(CROSSINGS); do $(call run_benches,$$corner); done; exit $$status
 
 $(VENV)/bin/python:
@@ -54,7 +56,7 @@ test: $(VENV)/bin/python
 	$(VENV)/bin/python tests/skrf_check.py tests/cases/attenuator_3db_*.s2p tests/cases/*stable*.s2p build/tests/twoport/active_twoport.s2p
 
 # Every configuration in signoff/, whole; the cross-check also reads the amplifier's own Touchstone files
-check: test build/layout/lna_core.gds
+check: test $(LAYOUT_GDS)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
@@ -62,10 +64,7 @@ check: test build/layout/lna_core.gds
 	$(VENV)/bin/python tests/skrf_check.py build/signoff/lna/spec/stability/*/lna.s2p || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# Layout: Magic draws the core from the kit's generators, then DRC, LVS and extraction
-MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_GDS := build/layout/lna_core.gds
-
+# Layout: Magic draws the core from the kit's generators, then DRC, LVS and extraction.
 # Magic exits with status 0 even when its script fails, so the rule checks for the GDS instead
 $(LAYOUT_GDS): layout/lna_core.tcl
 	mkdir -p build/layout

@@ -1,6 +1,7 @@
 * lna: the core with its midpoint inductor, the interstage joined
-* LM from L = (C1 + C2)/(w^2 C1 C2) at 4 GHz with C1 and C2 at tt, as the stages bench prints them
-.param lm_midpoint = 6.67n
+* LM from L = (C1 + C2)/(w^2 C1 C2) at 4 GHz with C1 and C2 of the extracted core at tt, as the
+* stages bench prints them
+.param lm_midpoint = 6.81n
 
 .subckt lna rfin rfout vdd vss
 Xcore rfin interstage interstage rfout lm_a lm_b vdd vss lna_core

@@ -37,7 +37,7 @@ XRD1_4 vdd s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
 * The feedback has no DC block, so it stays resistive down to DC and K of the stage alone holds
 * above 1.3 from 10 MHz up. M1's gate sits at s1_out's DC level, so stage 1 sets its own
 * current, (vdd - VGS1)/RD1, and needs no gate bias.
-* 235 ohm, sets the input match with gm1 and the load
-XRF1 s1_out g1 sky130_fd_pr__res_generic_po w=2 l=9.5
+* 223 ohm, sets the input match with gm1 and the load; more lifts S11 over -6 dB at ss_cold
+XRF1 s1_out g1 sky130_fd_pr__res_generic_po w=2 l=9.0
 
 .ends lna_stage1

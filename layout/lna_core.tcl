@@ -609,7 +609,7 @@ proc stage1_block {x y} {
     set unit 30
     set input_cap {2 4}
     set gate2_cap {1 3}
-    set feedback {generic 2 9.5}
+    set feedback {generic 2 9.0}
     set damping {generic 52.8 1.65}
     set gate2_res {0p35 0.35 1}
     set load {5p73 5.73 6.2}
