@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan was read against the specification for faults that a worked case can show (findings R1 to R10),
-a second reading added three cases (C1 to C3), a review of the first design added R11 to R17 and a review of
-the revised plan R18 to R22. The table gives each failing case, its severity, the fix or the reason for none,
-and the test or run that covers it. Figures are from the schematic on commit 84b061e or later; "sp tt" means
-`signoff sim signoff/lna.toml sp --corner tt`, "op" the bench of that name in signoff/lna_schematic.toml, and
-"scratch copy" a copy of the project changed for one run and not kept.
+The plan was read against the specification for faults that a worked case can show (findings R1 to R10), a
+second reading added three cases (C1 to C3), a review of the first design added R11 to R17 and a review of the
+revised plan R18 to R22. The table gives each failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. Figures of signoff/lna.toml are from the extracted core and the rest from the
+schematic, on commit 84b061e or later; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt`, "op" the
+bench of that name in signoff/lna_schematic.toml, and "scratch copy" a copy of the project changed for one run
+and not kept.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +22,17 @@ and the test or run that covers it. Figures are from the schematic on commit 84b
      - The midpoint inductor resonates with C1 alone, because M2's source sits near 1/gm2; inside the RF1 loop
        the lagging current transfer turns the feedback regenerative.
      - serious
-     - LM keeps the formula's value (6.67 nH from C1 = 589 fF and C2 = 398 fF, stages tt). A 1.5 ohm
-       res_generic_po across lm_a and lm_b in lna_core damps it. Undamped, alpha reads 0.49 at -97 degrees at
-       4.2 GHz and K of stage 1 falls to 0.63 at 2.7 GHz (scratch copy, tt).
-     - midpoint at every corner (row alpha_phase: -8.1 degrees at 4.2 GHz at tt, -10.6 at ss_hot); stages at
-       every corner (stage1_k, 1.35 least at ss_cold, and k1_lm_short_min)
+     - LM keeps the formula's value (6.81 nH from C1 = 629 fF and C2 = 369 fF of the extracted core, stages
+       tt). A 1.5 ohm res_generic_po across lm_a and lm_b in lna_core damps it. Undamped, alpha reads 0.49 at
+       -97 degrees at 4.2 GHz and K of stage 1 falls to 0.63 at 2.7 GHz (scratch copy, tt).
+     - midpoint at every corner (row alpha_phase: -7.1 degrees at 4.2 GHz at tt, -9.5 at ss_hot); stages at
+       every corner (stage1_k, 1.357 least at ss_cold, and k1_lm_short_min)
    * - R2
      - The stage-1 gain budget broke the shunt-feedback identity A1 = RF1/RS - 1.
      - serious
      - Budgets redone from Rin = (RF + RL)/(1 + gm RL) and A = (gm RF - 1) RL/(RF + RL). A1 Rin equals RF1
        only where gm1 RL1 is much greater than 1.
-     - op tt: A1 4.64 at 1 GHz, Rin 43.4 ohm, A1 Rin 201.7 ohm against RF1 = 235 ohm
+     - op tt: A1 4.56 at 1 GHz, Rin 42.0 ohm, A1 Rin 191.4 ohm against RF1 = 223 ohm
    * - R3
      - No interstage DC block: M3's gate sat at M2's drain and drew several times its current.
      - serious
@@ -50,7 +51,8 @@ and the test or run that covers it. Figures are from the schematic on commit 84b
      - serious
      - Stage 2's current is set by a loop that holds RD2's drop to a multiple of a VGS/R reference, 7.5 mA at
        ss_hot to 10.6 mA at ff_cold against 8.9 mA at tt (op).
-     - compression at every corner and crossing (p1db: -19.82 dBm at ss_cold, -21.51 dBm at ff_highrc_cold)
+     - compression at every corner and crossing on the extracted core (p1db: -19.66 dBm at ss_cold, -21.18 dBm
+       at ff_highrc_cold)
    * - R6
      - The start-up row could pass a stuck core.
      - serious
@@ -67,11 +69,11 @@ and the test or run that covers it. Figures are from the schematic on commit 84b
    * - R8
      - The planted midpoint fault could not fail nf_slope.
      - serious
-     - The patched copy (LM 1.46 nH by 1/(w^2 (C1 + C2))) was run once at tt, ff_cold and ss_hot on commit
-       5bb113a: no row moved (tt: NF at 4.2 GHz 4.643 against 4.648 dB, S11 -7.485 against -7.480 dB, K of
-       stage 1 1.345 against 1.346), because the damping that stage 1 needs shorts LM at any value. The
-       project row lm_sizing holds LM within 5 % of the formula from the operating point's C1 and C2, and the
-       fault is written against it.
+     - The patched copy (LM 1.46 nH by 1/(w^2 (C1 + C2)), from the capacitances of that commit) was run once
+       at tt, ff_cold and ss_hot on commit 5bb113a: no row moved (tt: NF at 4.2 GHz 4.643 against 4.648 dB,
+       S11 -7.485 against -7.480 dB, K of stage 1 1.345 against 1.346), because the damping that stage 1 needs
+       shorts LM at any value. The project row lm_sizing holds LM within 5 % of the formula from the operating
+       point's C1 and C2, and the fault is written against it.
      - the planted fault midpoint_parallel_formula (fails spec:lm_sizing)
    * - R9
      - The replicas did not copy the RF devices' drain voltages.
@@ -90,27 +92,28 @@ and the test or run that covers it. Figures are from the schematic on commit 84b
      - RSH loads s1_out in the band through CF1, costing 1.5 dB of S21 and 0.25 dB of NF.
      - serious
      - RSH, CB1 and CF1 are gone; the feedback is DC-coupled, so nothing shunts s1_out in the band. S21 at tt
-       is 16.04 dB and NF 4.62 dB at 4.2 GHz, against 13.88 and 5.43 dB on the first design.
+       is 15.86 dB and NF 4.66 dB at 4.2 GHz on the extracted core, against 13.88 and 5.43 dB on the first
+       design's schematic.
      - sp and noise at every corner; stages at every corner
    * - R12
      - S11 at tt missed on 6 of 30 mismatch samples and lay near the limit.
      - serious
-     - S11 at tt is -8.01 dB nominal. The project row s11_mismatch holds S11 on the 30 samples. S11 at ss_hot
-       still misses (-4.64 dB) and stays pending.
-     - sp tt with 30 samples (s11_mismatch: -7.57 dB worst)
+     - S11 at tt is -8.25 dB nominal on the extracted core. The project row s11_mismatch holds S11 on the 30
+       samples. S11 at ss_hot still misses (-4.75 dB) and stays pending.
+     - sp tt with 30 samples on the extracted core (s11_mismatch: -7.42 dB worst)
    * - R13
      - K of stage 1 alone rested on a balance of RSH against the feedback: 1.004 at ss_hot and below 1 on 10
        of 30 samples.
      - serious
      - As R11: the DC-coupled feedback keeps K of stage 1 alone at 1.35 or more at every corner. The project
        row stage1_k_mismatch holds it on 30 samples at ss_hot.
-     - stages ss_hot with 30 samples (stage1_k_mismatch: 1.364 least)
+     - stages ss_hot with 30 samples on the extracted core (stage1_k_mismatch: 1.368 least)
    * - R14
      - S21 fell below 12 dB at the fast corners with a 1.62 V supply.
      - serious
      - ff_hot is a locked corner and ff, 1.62 V, -40 C a corner of the project's configurations. S21 there is
-       11.08 dB (ff_hot) and 14.27 dB (ff_lowv_cold); the transient gain at ff_hot is 12.79 dB. Four attempts
-       are in doc/failures.rst, and S21 at ff_hot stays pending.
+       10.86 dB (ff_hot) and 14.02 dB (ff_lowv_cold) on the extracted core; the transient gain at ff_hot is
+       12.52 dB. Four attempts are in doc/failures.rst, and S21 at ff_hot stays pending.
      - every bench at ff_hot and ff_lowv_cold
    * - R15
      - The replicas missed 1:20 by up to 8 %.
@@ -122,17 +125,17 @@ and the test or run that covers it. Figures are from the schematic on commit 84b
    * - R16
      - The noise-figure row cannot be met at 85 C with this topology.
      - serious
-     - The design goes to its least noise figure within the power and compression budgets: 4.62 dB at tt, 5.80
-       dB at ss_hot and 6.32 dB at ff_hot, met at ss_cold (4.06 dB) and ff_cold (3.82 dB). The noise budget
-       prints at every corner, and doc/noise.rst gives M1's NFmin (0.23 dB at 4.2 GHz at tt) and what sets the
-       floor. Three attempts are in doc/failures.rst.
+     - The design goes to its least noise figure within the power and compression budgets: 4.66 dB at tt, 5.85
+       dB at ss_hot and 6.41 dB at ff_hot on the extracted core, met at ss_cold (4.08 dB) and ff_cold (3.85
+       dB). The noise budget prints at every corner, and doc/noise.rst gives M1's NFmin (0.23 dB at 4.2 GHz at
+       tt) and what sets the floor. Three attempts are in doc/failures.rst.
      - budget at every corner (budget_sum); noise at every corner
    * - R17
      - The midpoint inductor cannot lower the noise figure here.
      - serious
      - LM keeps the formula's value and the least damping that holds stage 1 stable. M2's share of F - 1 at
-       4.2 GHz is 0.08 at tt, so even a perfect midpoint could save about 0.12 dB. lm_benefit reads -0.039 dB
-       and stays pending; doc/noise.rst gives alpha against frequency.
+       4.2 GHz is 0.06 at tt, so even a perfect midpoint could save about 0.1 dB. lm_benefit reads -0.040 dB
+       on the extracted core and stays pending; doc/noise.rst gives alpha against frequency.
      - noise tt (lm_benefit); midpoint at every corner
    * - R18
      - A DC-coupled stage-1 feedback lets the supply set M1's current.
@@ -148,7 +151,7 @@ and the test or run that covers it. Figures are from the schematic on commit 84b
      - Stage 2 stays near 8.9 mA at tt; stage 1 took the power room (8.9 mA against 6.7 mA), and the gain
        recovered from R11 went into RF1 rather than S21 where S11 allowed. ff_highrc_cold is a corner of
        signoff/lna.toml.
-     - compression at ff_highrc_cold in CI (-21.51 dBm); function tt (33.67 mW)
+     - compression at ff_highrc_cold in CI (-21.18 dBm, extracted); function tt (33.67 mW)
    * - R20
      - A 1:20 replica at 0.15 um cannot hold 2 % on every sample.
      - serious
@@ -169,12 +172,12 @@ and the test or run that covers it. Figures are from the schematic on commit 84b
      - The benches of signoff/lna.toml probe ports and nets only, and the damping resistor is read only by the
        schematic's midpoint bench. Headroom, the replica ratio, the noise budget and alpha come from benches
        run on the schematic under signoff/lna_schematic.toml, whose rows say that they are schematic figures.
-     - the sp and stages benches in CI
+     - every bench of signoff/lna.toml in CI, on the extracted core
    * - C1
      - The damping that stage 1 needs stops LM from resonating, and no row notices.
      - serious
      - The case held. The project row lm_benefit asks NF at 4.2 GHz with LM shorted to exceed NF as built by
-       0.1 dB; it reads -0.039 dB (noise tt). Still open, listed in signoff/pending.
+       0.1 dB; it reads -0.040 dB (noise tt, extracted). Still open, listed in signoff/pending.
      - noise tt (lm_benefit)
    * - C2
      - Stage 1 needs about 1.75 V at the slow, low-resistance, hot, 1.62 V crossing.

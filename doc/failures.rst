@@ -195,3 +195,26 @@ A cascode gate generated from a VGS/R current left M1's VDS at 0.25 to 0.29 V at
 first design's stage 1 fell to 0.98. On a constant-gm current through res_generic_po it left 0.095 V of
 headroom at ss_lowrc_hot. The constant-gm current through res_high_po is kept; with the DC-coupled stage it
 was trimmed once more so that M1 keeps 0.113 V at ff_highrc_cold.
+
+RF wiring of the first drawing
+------------------------------
+The first drawing of lna_core, on the netlist before this corner closure, ran every net on met4 tracks in
+channels under each row and joined them with met3 trunks at the left edge. It was DRC-clean and matched LVS,
+but its extraction carried 12.8 pF of wiring, and S21 at tt fell to 11.81 dB against 14.73 dB on the
+schematic (lna_core sp, extracted and --schematic). Removing the coupling capacitance from the extracted
+netlist recovered 1 dB, and removing all ground capacitance but the MIM bottom plates 2.1 dB. The core is now
+drawn with the RF nets point to point: stage 1 stands as one column (CIN, M1, the damping resistor, M2, RD1),
+stage 2's arrays sit against M3, and only the bias and supply nets use the channels. The extraction carries
+7.1 pF, of which 3.8 pF is the MIM units' own top-to-bottom parasitic, and S21 at tt is 0.95 dB below the
+schematic (16.04 against 16.99 dB, commit 721dad4). Removing the MIM bottom plates' ground capacitance from
+that netlist would be worth 0.65 dB more, and every other RF net together at most 0.45 dB.
+
+The schematics first carried wire-load estimates, but LVS refuses them as ideal elements, so the drawn blocks
+lost them once the layout existed.
+
+Input match at ss_cold on the extracted core
+--------------------------------------------
+With RF1 at 235 ohm, S11 at ss_cold read -5.85 dB on the extracted core against -6.09 dB on the schematic with
+its estimates. RF1 at 228 ohm gave -6.10 dB and 223 ohm -6.27 dB, for 0.05 and 0.08 dB of NF at tt and 0.1 and
+0.2 dB of S21 at ff_hot (sp and noise, extracted, scratch copies). 223 ohm is kept, so S11 misses at ss_hot
+alone.

@@ -11,8 +11,11 @@ Budget
 ------
 
 The budget bench (``signoff sim signoff/lna_schematic.toml budget --corner CORNER``) runs .noise with
-per-device spectra and prints each group's share of F - 1. The groups add up to F - 1 from .noise within
-0.01 % at every corner (row budget_sum). The table gives the shares at 4.2 GHz, from the runs on commit 84b061e.
+per-device spectra and prints each group's share of F - 1. It runs on the schematic, because the extraction
+renames the devices, so it lacks the layout's parasitics and reads 0.3 to 0.4 dB below the extracted core's
+noise figure. The groups add up to F - 1 from .noise within 0.01 % at every corner (row budget_sum). The table
+gives the shares at 4.2 GHz from the runs on commit 9920fcd, and the last line the extracted figure from
+signoff/lna.toml on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -24,69 +27,75 @@ per-device spectra and prints each group's share of F - 1. The groups add up to 
      - ff_cold
      - ff_hot
    * - M1, channel and 1/f noise
-     - 1.062
-     - 1.617
-     - 0.888
-     - 0.710
-     - 1.651
+     - 0.933
+     - 1.411
+     - 0.776
+     - 0.629
+     - 1.461
    * - M1, gate resistance (hand estimate)
-     - 0.054
-     - 0.068
-     - 0.043
-     - 0.042
-     - 0.071
+     - 0.052
+     - 0.065
+     - 0.041
+     - 0.041
+     - 0.069
    * - RF1
-     - 0.364
-     - 0.382
-     - 0.264
-     - 0.342
-     - 0.548
+     - 0.387
+     - 0.409
+     - 0.282
+     - 0.360
+     - 0.583
    * - stage 2 as a whole
-     - 0.245
-     - 0.415
-     - 0.195
-     - 0.194
-     - 0.655
+     - 0.218
+     - 0.319
+     - 0.163
+     - 0.184
+     - 0.557
    * - RD1
-     - 0.083
-     - 0.133
-     - 0.071
-     - 0.063
-     - 0.188
-   * - M2
-     - 0.083
-     - 0.183
-     - 0.084
+     - 0.072
+     - 0.113
+     - 0.061
      - 0.055
-     - 0.167
+     - 0.163
+   * - M2
+     - 0.063
+     - 0.133
+     - 0.063
+     - 0.044
+     - 0.127
    * - bias feeds and bias blocks
      - 0.000
      - 0.000
      - 0.000
      - 0.000
      - 0.000
-   * - the rest (LM, its damping, wiring)
+   * - the rest (LM, its damping)
+     - 0.003
+     - 0.004
+     - 0.003
      - 0.004
      - 0.005
-     - 0.003
-     - 0.005
-     - 0.007
-   * - F - 1
-     - 1.896
-     - 2.803
-     - 1.549
-     - 1.410
-     - 3.287
-   * - NF at 4.2 GHz, dB
-     - 4.62
-     - 5.80
-     - 4.06
-     - 3.82
-     - 6.32
+   * - F - 1, schematic
+     - 1.728
+     - 2.455
+     - 1.389
+     - 1.317
+     - 2.966
+   * - NF at 4.2 GHz, schematic, dB
+     - 4.36
+     - 5.38
+     - 3.78
+     - 3.65
+     - 5.98
+   * - NF at 4.2 GHz, extracted, dB
+     - 4.66
+     - 5.85
+     - 4.08
+     - 3.85
+     - 6.41
 
-At 2 GHz the shares are smaller by a fifth to a third (NF 4.01 dB at tt, 4.88 dB at ss_hot, 3.43 dB at ss_cold,
-3.45 dB at ff_cold, 5.54 dB at ff_hot). The bias blocks are filtered by the gate decoupling and show no share
-at all.
+At 2 GHz the shares are smaller by a tenth to a quarter (schematic NF 4.02 dB at tt, 4.84 dB at ss_hot, 3.42 dB
+at ss_cold, 3.47 dB at ff_cold, 5.55 dB at ff_hot). The bias blocks are filtered by the gate decoupling and show
+no share at all.
 
 What sets the floor
 -------------------
@@ -103,24 +112,27 @@ Three things lift the hot corners above the cold ones:
 
 - Channel noise scales with absolute temperature, so every share rises by about 358/290 at 85 C before any
   change of bias.
-- At 1.62 V the DC-coupled stage 1 runs at 6.0 mA (ss_hot) against 8.9 mA at tt, because its current is
+- At 1.62 V the DC-coupled stage 1 runs at 6.4 mA (ss_hot) against 8.9 mA at tt, because its current is
   (vdd - VGS1)/RD1. gm1 falls with it, and M1's share grows as 1/gm1.
 - At ff_hot the fast, short devices lose output resistance at low VDS, so stage 1's gain falls and stage 2's
-  share grows to 0.65.
+  share grows to 0.56.
 
-M1's share alone, 1.6 at ss_hot, is a noise figure of 4.1 dB, so stage 1's other parts and stage 2 cannot be
-trimmed far enough to reach 4.5 dB there. The row nf (4.5 dB at every corner) is met at ss_cold and ff_cold and missed at tt by
-0.12 dB, at ss_hot by 1.3 dB and at ff_hot by 1.8 dB. Raising stage 1's current at tt is held back by the
-supply power row (33.7 mW of 34 mW), and raising RF1 by S11 at ss_hot, which already misses.
+M1's share alone, 1.4 at ss_hot on the schematic, is a noise figure of 3.8 dB before the layout adds its
+0.4 dB, so stage 1's other parts and stage 2 cannot be trimmed far enough to reach 4.5 dB there. On the
+extracted core the row nf (4.5 dB at every corner) is met at ss_cold and ff_cold and missed at tt by 0.16 dB,
+at ss_hot by 1.35 dB and at ff_hot by 1.9 dB. Raising stage 1's current at tt is held back by the supply power
+row (33.7 mW of 34 mW), and raising RF1 by S11 at ss_hot, which already misses.
 
 The midpoint inductor
 ---------------------
 
 LM is sized by L = (C1 + C2)/(w^2 C1 C2) at 4 GHz, with C1 and C2 read from the operating point by the stages
-bench (C1 = 589 fF, C2 = 398 fF at tt, 6.67 nH). M2's source is held near 1/gm2, about 11 ohm, far below the
-reactance of C2 (95 ohm at 4.2 GHz), so LM resonates with C1 alone, near 2.5 GHz, and the current handed from
-M1 to M2 turns rather than peaks. The midpoint bench prints alpha, the current through LM and its damping
-resistor over M1's gate voltage, against its value at 0.1 GHz:
+bench on the extracted core (C1 = 629 fF, C2 = 369 fF at tt, 6.81 nH). M2's source is held near 1/gm2, about
+11 ohm, far below the reactance of C2 (103 ohm at 4.2 GHz), so LM resonates with C1 alone, near 2.4 GHz, and
+the current handed from M1 to M2 turns rather than peaks. The midpoint bench prints alpha, the current through
+LM and its damping resistor over M1's gate voltage, against its value at 0.1 GHz. Alpha comes from the
+schematic and the noise figure from the extracted core, except in the undamped row, which is a scratch copy of
+the schematic on commit 84b061e (LM 6.67 nH then).
 
 .. list-table::
    :header-rows: 1
@@ -141,21 +153,21 @@ resistor over M1's gate voltage, against its value at 0.1 GHz:
      - 0.63 at 2.7 GHz
    * - 1.5 ohm (as built, tt)
      - 1.00, -2 deg
+     - 0.99, -4 deg
      - 0.99, -5 deg
-     - 0.99, -6 deg
-     - 0.98, -8 deg
-     - 4.62 dB
-     - 1.35
+     - 0.98, -7 deg
+     - 4.66 dB
+     - 1.36
    * - LM shorted (tt)
      -
      -
      -
-     - 0.98, -7 deg
-     - 4.58 dB
-     - 1.35
+     - 0.99, -7 deg
+     - 4.62 dB
+     - 1.36
 
 Undamped, the lagging current turns the RF1 loop regenerative and stage 1 is potentially unstable near
 2.7 GHz. Any damping that holds K above 1 also shorts the inductor, and the smallest that does costs
-0.04 dB against a short (row lm_benefit, noise bench at tt). M2's share of F - 1 at 4.2 GHz is 0.08 at tt,
-so even a perfect midpoint could save only about 0.12 dB here. The first design's three attempts (3 to 500
+0.04 dB against a short (row lm_benefit, noise bench at tt). M2's share of F - 1 at 4.2 GHz is 0.06 at tt,
+so even a perfect midpoint could save only about 0.1 dB here. The first design's three attempts (3 to 500
 ohm of damping) are in doc/failures.rst.
