@@ -1,57 +1,59 @@
 Bench CPU time
 ==============
 
-CPU seconds (user plus system) of each bench at tt, from `signoff sim signoff/lna.toml BENCH --corner tt` under
-/usr/bin/time on an 8-core machine, on commit ea12e9f (2026-12-23). Each bench runs one ngspice thread a run; signoff
-runs the runs of a bench side by side, so the wall time can be shorter than the CPU time.
+CPU seconds (user plus system) of each bench at tt on the extracted core, from
+`signoff sim signoff/lna.toml BENCH --corner tt` under /usr/bin/time on an 8-core machine, on commit 9920fcd
+(2026-12-24), while a CI run shared the machine, so the wall times are long. Each run is one ngspice thread;
+signoff runs the runs of a bench side by side, so the wall time can be shorter than the CPU time. The
+extracted core makes each run four to five times slower than the schematic did.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs at tt
+     - Runs
      - CPU s
      - Wall s
      - Points
    * - sp
      - 1 nominal and 30 mismatch samples
-     - 15.6
-     - 2.8
+     - 50.8
+     - 19.4
      - 36 frequencies
    * - sp, nominal alone (--samples 0)
      - 1
-     - 1.9
-     - 1.2
+     - 9.2
+     - 8.6
      - 36 frequencies
    * - noise
      - 1 (two .noise sweeps and an .ac)
-     - 2.0
-     - 1.3
+     - 8.6
+     - 8.8
      - 36 frequencies each
-   * - compression
-     - 1
-     - 14.3
-     - 13.5
-     - 22795 time points
    * - stability
      - 1
-     - 2.0
-     - 1.2
+     - 7.8
+     - 7.4
      - 133 frequencies
    * - stages
-     - 1 (six-port .sp and an .ac, five copies of the core)
-     - 3.5
-     - 2.8
+     - 1 nominal and 30 mismatch samples (five copies of the core each)
+     - 418.2
+     - 80.0
      - 133 and 42 frequencies
+   * - compression
+     - 1
+     - 57.4
+     - 56.9
+     - 22795 time points
    * - function
      - 3 (the row at tt, ramp_us = 1 and ramp_us = 100)
-     - 10.8
-     - 6.1
-     - 2919 (1 us ramp) and 7785 (100 us ramp)
+     - 34.0
+     - 21.0
+     - 2921 (1 us ramp) and 7785 (100 us ramp)
 
-The function bench at ss_cold with ramp_us = 100 (finding R7) took 4.8 CPU seconds for 7785 points. A whole
-`signoff run signoff/lna.toml`, with the four corners, the mismatch samples and the planted fault, took 22 s of
-wall time on the same machine.
+The function bench at ss_cold with ramp_us = 100 (finding R7) took 19.8 CPU seconds for 7785 points. The
+schematic configuration's benches take 1 to 2 CPU seconds a run (op with its 30 samples 14.5 s, budget 1.7 s,
+midpoint 1.7 s, nfmin 1.7 s, commit 84b061e).
 
 Layout checks
 =============

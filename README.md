@@ -40,7 +40,17 @@ noise budget, the midpoint current), and signoff/lna_core.toml the drawn core's 
 figures are small-signal estimates from .noise, with the noise of M1's gate resistance added from its finger
 geometry (doc/design_review.rst, case C3).
 
-RESULTS_TEXT
+The amplifier works at every corner and crossing on the extracted core: start-up, stability of the whole and
+of each stage (also on the mismatch samples), compression, power and the transient gain. Three rows of the
+specification are still missed. The noise figure at 4.2 GHz is 4.66 dB at tt and 5.8 to 6.4 dB at the hot
+corners against 4.5 dB, and is met only at the cold ones; doc/noise.rst gives the budget at every corner and
+why the floor sits where it does at 85 C. S11 misses at ss_hot (-4.75 dB), where stage 1's DC-coupled loop
+runs at 6.4 mA from 1.62 V, and S21 misses at ff_hot (10.86 dB), where the fast devices lose output
+resistance at low VDS. The midpoint inductor keeps the value that the formula gives from the extracted
+capacitances, 6.81 nH, but it cannot lower the noise figure in this stage: M2's source sits near 1/gm2, so the
+inductor resonates with C1 alone and turns the midpoint current, and the damping that stage 1 needs shorts
+it. Its cost against a short is 0.04 dB (doc/noise.rst). The attempts behind each miss are in
+doc/failures.rst, and the layout in doc/layout.rst.
 
 <!-- results: made by doc/results.tcl from the sign-off runs; do not edit by hand -->
 <!-- end of results -->
@@ -49,9 +59,9 @@ Rows that are not met, and parts not built yet, are listed in signoff/pending, w
 
 ## Use
 
-Set-up and the main job, the whole amplifier at tt, 1.8 V and 27 C, on the extracted core (draw it first):
+Set-up and the main job, the whole amplifier at tt, 1.8 V and 27 C, on the extracted core (the core is drawn
+first if build/ has no GDS):
 
-    make build/layout/lna_core.gds
     make typ
 
 `make corners CORNER=ss VDD=1.62 TEMP=85` runs the benches at one corner, plain `make corners` at every corner
