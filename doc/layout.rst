@@ -21,7 +21,9 @@ device at each end (gate, source and drain on vss, which LVS drops), M3's replic
 M3 on the same gate pitch, the beta multiplier's pair and its eight K copies are interleaved unit by unit with
 dummies, and the 25 uA pfet units stand in one row with the outputs spread along it. Every device has its own
 guard ring on vss. The gate resistance of the RF devices is kept small by fingers of 5 um contacted at both
-ends; the C-only extraction does not see it, and the noise post adds its hand estimate.
+ends; the C-only extraction does not see it, and the noise post adds its hand estimate. The planted fault
+replica_fingers draws M3's replica with three fingers, and lvs of lna_core catches it. Stage 1 has no replica
+to plant it on, because its DC-coupled loop sets its own current.
 
 Extraction of each device kind
 ------------------------------
