@@ -34,7 +34,8 @@ lna_bias (beta multiplier, start-up, VGS/R) --iref2, iref3--> lna_bias_dist --vg
 
 The tables are the sign-off tool's own, written into this file by `tclsh doc/results.tcl` from the runs named
 in their first lines. signoff/lna.toml simulates lna_core from its C-only extraction, with the midpoint
-inductor and the interstage estimate of the level above around it, and its figures say "extracted".
+inductor and the interstage estimate of the level above around it, so its figures are extracted ones, while
+the schematic's figures say "on the schematic".
 signoff/lna_schematic.toml holds the figures that need the schematic's devices (headroom, the replica, the
 noise budget, the midpoint current), and signoff/lna_core.toml the drawn core's DRC, LVS and one row. Noise
 figures are small-signal estimates from .noise, with the noise of M1's gate resistance added from its finger
@@ -53,6 +54,54 @@ it. Its cost against a short is 0.04 dB (doc/noise.rst). The attempts behind eac
 doc/failures.rst, and the layout in doc/layout.rst.
 
 <!-- results: made by doc/results.tcl from the sign-off runs; do not edit by hand -->
+### signoff/lna.toml, every row of the specification, on the extracted core
+
+From `signoff run signoff/lna.toml` on commit ef0731d, 2026-12-24 02:59 UTC, verdict OPEN.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| S21, least from 0.7 to 4.2 GHz, transistors | at least 12 | 10.86 | dB | ff_hot | 10.86 | 17.548 | missed |
+| S21, least from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at least 12 | 15.678 | dB | tt sample 10 | 15.678 | 16.127 | met |
+| noise figure, greatest from 0.7 to 4.2 GHz, 50 ohm source at 290 K, small-signal estimate from .noise, transistors | at most 4.5 | 6.4126 | dB | ff_hot | 3.7231 | 6.4126 | missed |
+| noise figure at 4.2 GHz less that at 2 GHz, small-signal estimate from .noise, transistors | at most 0.8 | 0.5942 | dB | tt | 0.5942 | 0.5942 | met |
+| S11, greatest from 0.7 to 4.2 GHz, transistors | at most -6 | -4.7473 | dB | ss_hot | -11.166 | -4.7473 | missed |
+| input 1 dB compression at 2.4 GHz, transient, transistors | at least -22 | -21.183 | dBm | ff_highrc_cold | -21.183 | -13.137 | met |
+| Rollett K, least from 10 MHz to 20 GHz, transistors | at least 1 | 6.816 |  | ss_cold | 6.816 | 14.823 | met |
+| \|delta\|, greatest from 10 MHz to 20 GHz, transistors | at most 1 | 0.99689 |  | ff_cold | 0.99249 | 0.99689 | met |
+| supply power after start-up, from a transient, transistors | at most 34 | 33.674 | mW | tt | 33.674 | 33.674 | met |
+| transient gain at 2.4 GHz after power-up, typical, transistors | at least 12 | 17.319 | dB | tt | 17.319 | 17.319 | met |
+| transient gain at 2.4 GHz after power-up, every corner, transistors | at least 12 | 12.522 | dB | ff_hot | 12.522 | 19.382 | met |
+| time from the end of the supply ramp until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.1465 | us | ss_cold ramp_us=1 | 0 | 6.1465 | met |
+| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.3566 |  | ss_cold | 1.3566 | 1.5444 | met |
+| Rollett K of the output stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.094 |  | ff_highrc_cold | 1.094 | 1.6246 | met |
+| cascade noise figure from chain correlation matrices against .noise, greatest difference at 2 and 4.2 GHz | at most 0.3 |  | dB |  |  |  | not measured |
+| Verilog-A model's S21 at 2.4 GHz against the transistors, typical | at most 0.5 |  | dB |  |  |  | not measured |
+| IIP3 at 2.4 GHz, two-tone on the Verilog-A model | at least -10 |  | dBm |  |  |  | not measured (stretch) |
+| noise figure at 4.2 GHz, small-signal estimate from .noise, typical, transistors | at most 3.5 | 4.6565 | dB | tt | 4.6565 | 4.6565 | missed (stretch) |
+| noise figure at 4.2 GHz with the midpoint inductor shorted, less that as built, transistors | at least 0.1 | -0.0399 | dB | tt | -0.0399 | -0.0399 | missed |
+| midpoint inductor over the value of L = (C1 + C2)/(w^2 C1 C2) at 4 GHz, transistors | at least 0.95, at most 1.05 | 0.99988 |  | tt | 0.99988 | 0.99988 | met |
+| S11, greatest from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at most -6 | -7.4168 | dB | tt sample 23 | -8.9992 | -7.4168 | met |
+| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, fixed-seed mismatch run at ss_hot, transistors | at least 1 | 1.3682 |  | ss_hot sample 23 | 1.3682 | 1.3866 | met |
+
+### signoff/lna_schematic.toml, figures that need the schematic's devices
+
+From `signoff run signoff/lna_schematic.toml` on commit ef0731d, 2026-12-24 03:00 UTC, verdict PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| least VDS - VDSAT of M1, M2 and M3 at the operating point, schematic | at least 0.1 | 0.1126 | V | ff_highrc_cold | 0.1126 | 0.25317 | met on the schematic |
+| M3's current over its replica's, 20 by design, schematic | at least 19.6, at most 20.4 | 19.745 |  | ff_highrc_cold | 19.745 | 20.199 | met on the schematic |
+| sigma over mean of M3's current over its replica's on the fixed-seed mismatch run at typical, schematic | at most 0.03 | 0.02234 |  | tt, sigma/mean of 30 samples | 0.02234 | 0.02234 | met on the schematic |
+| shares of the noise budget against F - 1 from .noise, greatest difference at 2 and 4.2 GHz, schematic | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
+| phase of the midpoint current transfer at 4.2 GHz against 0.1 GHz, schematic | at least -45, at most 45 | -9.4754 | deg | ss_hot | -9.4754 | -4.7556 | met on the schematic |
+
+### signoff/lna_core.toml, the drawn core alone: DRC, LVS and one row
+
+From `signoff run signoff/lna_core.toml` on commit ef0731d, 2026-12-24 03:01 UTC, verdict PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| S21 of the amplifier around the extracted core, least from 0.7 to 4.2 GHz | at least 12 | 14.43 | dB | ss_hot | 14.43 | 16.379 | met |
 <!-- end of results -->
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
