@@ -32,6 +32,11 @@ set fingers [dict get $options fingers]
 
 if {[catch {
     set budget [noise::budget [rawfile::load [file join $folder budget.raw]] [dict get $options rs] $groups]
+    if {$fingers ne ""} {
+        set rg [noise::gate_resistance [dict get $options sheet] [dict get $options finger_w] \
+            [dict get $options finger_l] $fingers]
+        set gain [table::read_wrdata [file join $folder gain1.txt]]
+    }
     set worst_error 0.0
     set index 0
     set rows {}
@@ -44,10 +49,7 @@ if {[catch {
             lappend rows [format "share_%s_%s = %.4f" $group $tag [lindex $values $index]]
         }
         if {$fingers ne ""} {
-            set rg [noise::gate_resistance [dict get $options sheet] [dict get $options finger_w] \
-                [dict get $options finger_l] $fingers]
-            set gain [table::at [table::read_wrdata [file join $folder gain1.txt]] $frequency]
-            set term [noise::gate_resistance_term $rg [dict get $options rs] $temp_k $gain]
+            set term [noise::gate_resistance_term $rg [dict get $options rs] $temp_k [table::at $gain $frequency]]
             lappend rows [format "share_m1_gate_%s = %.4f" $tag $term]
             set factor [expr {$factor + $term}]
         }

@@ -43,12 +43,8 @@ proc rawfile::load {path} {
             values {
                 set words [regexp -all -inline {\S+} $line]
                 if {[llength $words] == 0} continue
+                if {[llength $words] != ($column == 0 ? 2 : 1)} { error "$path:$number: '$line' is not a value" }
                 set value [lindex $words end]
-                if {$column == 0 && [llength $words] == 2} {
-                    set value [lindex $words 1]
-                } elseif {[llength $words] != 1} {
-                    error "$path:$number: '$line' is not a value"
-                }
                 if {![string is double -strict $value]} { error "$path:$number: '$value' is not a number" }
                 dict lappend values [lindex $names $column] $value
                 set column [expr {($column + 1) % $count}]
