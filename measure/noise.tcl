@@ -101,3 +101,50 @@ proc noise::budget {raw rs groups} {
     }
     dict create frequency $frequency factor_minus_1 $factors sum $sums shares $shares
 }
+
+# Options of the noise bench's post step, merged over their defaults
+proc noise::post_options {words} {
+    set defaults [dict create rs 50.0 sheet 48.0 finger_w 5.0 finger_l 0.15 fingers "" gate_term 1 lm_short 1 \
+        folder ""]
+    if {[llength $words] % 2} { error "options come in pairs" }
+    foreach key [dict keys $words] {
+        if {![dict exists $defaults $key]} { error "unknown option $key" }
+    }
+    set options [dict merge $defaults $words]
+    if {[dict get $options gate_term] && ![string is integer -strict [dict get $options fingers]]} {
+        error "the gate term needs M1's finger count"
+    }
+    return $options
+}
+
+# Noise figure curves of one run folder as the post step gives them, {frequency nf_db} pairs: built (as
+# built) and, with lm_short, shorted (the midpoint inductor shorted). rg is M1's gate resistance, 0
+# without the gate term.
+proc noise::post_curves {options temp_k} {
+    set folder [dict get $options folder]
+    set rs [dict get $options rs]
+    set use_gate [dict get $options gate_term]
+    set rg 0.0
+    set gain {}
+    if {$use_gate} {
+        set rg [noise::gate_resistance [dict get $options sheet] [dict get $options finger_w] \
+            [dict get $options finger_l] [dict get $options fingers]]
+        set gain [table::read_wrdata [file join $folder gain1.txt]]
+    }
+    set curves [dict create rg $rg]
+    set files {built inoise.txt}
+    if {[dict get $options lm_short]} { lappend files shorted inoise_lm_short.txt }
+    foreach {name file} $files {
+        set curve {}
+        foreach pair [table::read_wrdata [file join $folder $file]] {
+            lassign $pair freq density
+            set factor [noise::factor $density $rs]
+            if {$use_gate} {
+                set factor [expr {$factor + [noise::gate_resistance_term $rg $rs $temp_k [table::at $gain $freq]]}]
+            }
+            lappend curve [list $freq [noise::db $factor]]
+        }
+        dict set curves $name $curve
+    }
+    return $curves
+}

@@ -1,4 +1,4 @@
-"""Cross-check of the Tcl Rollett K and |delta| against scikit-rf on the same Touchstone files."""
+"""Cross-check of the Tcl Rollett K, |delta| and noise parameters against scikit-rf on the same Touchstone files."""
 import json
 import pathlib
 import subprocess
@@ -19,14 +19,41 @@ foreach point [dict get $data s] {
     lassign $point s11 s21 s12 s22
     lappend rows "\[[stability::rollett_k $s11 $s21 $s12 $s22], [cx::abs [stability::delta $s11 $s21 $s12 $s22]]\]"
 }
-puts "\[[join $rows ,]\]"
+set noise {}
+foreach row [dict get $data noise] { lappend noise "\[[join $row ,]\]" }
+puts "{\"k\": \[[join $rows ,]\], \"noise\": \[[join $noise ,]\]}"
 """
 
 
-def tcl_figures(path):
+def tcl_read(path):
     output = subprocess.run(["tclsh", "/dev/stdin", str(ROOT), str(path)], input=TCL,
                             capture_output=True, text=True, check=True).stdout
-    return np.array(json.loads(output))
+    return json.loads(output)
+
+
+def tcl_figures(path):
+    return np.array(tcl_read(path)["k"])
+
+
+# NFmin in dB, Gamma_opt as re and im, Rn over z0, at the noise points; scikit-rf gives its noise
+# on the S-parameter grid, so every noise frequency must be an S-parameter point too
+def noise_columns(rows):
+    rows = np.array(rows)
+    gamma = rows[:, 2] * np.exp(1j * np.radians(rows[:, 3]))
+    return rows[:, 0], np.column_stack([rows[:, 1], gamma.real, gamma.imag, rows[:, 4]])
+
+
+def skrf_noise(network, freq_ghz):
+    index = [int(np.argmin(np.abs(network.f - f * 1e9))) for f in freq_ghz]
+    if any(abs(network.f[i] - f * 1e9) > 1e-3 for i, f in zip(index, freq_ghz)):
+        raise ValueError("a noise frequency is no S-parameter point")
+    # outside the noise band scikit-rf fills in values that warn; only the noise points are kept
+    with np.errstate(invalid="ignore", divide="ignore"):
+        gamma = network.g_opt[index]
+        nfmin_db = network.nfmin_db[index]
+        rn = network.rn[index]
+    z0 = np.real(network.z0[index, 0])
+    return np.column_stack([nfmin_db, gamma.real, gamma.imag, rn / z0])
 
 
 def skrf_figures(path):
@@ -46,7 +73,8 @@ def main(paths):
         return 1
     worst = 0.0
     for path in paths:
-        ours = tcl_figures(path)
+        read = tcl_read(path)
+        ours = np.array(read["k"])
         theirs = skrf_figures(path)
         if ours.shape != theirs.shape:
             print(f"{path}: {ours.shape[0]} points in Tcl, {theirs.shape[0]} in scikit-rf")
@@ -54,6 +82,22 @@ def main(paths):
         error = float(np.max(np.abs(ours - theirs)))
         worst = max(worst, error)
         print(f"{path.parent.name}/{path.name}: {len(ours)} points, greatest difference in K or |delta| {error:.3g}")
+
+        network = skrf.Network(str(path))
+        if not read["noise"] and not network.noisy:
+            continue
+        if not read["noise"] or not network.noisy:
+            print(f"{path}: a noise section in only one of Tcl and scikit-rf")
+            return 1
+        freq_ghz, ours = noise_columns(read["noise"])
+        if len(network.noise_freq.f) != len(freq_ghz):
+            print(f"{path}: {len(freq_ghz)} noise points in Tcl, {len(network.noise_freq.f)} in scikit-rf")
+            return 1
+        theirs = skrf_noise(network, freq_ghz)
+        error = float(np.max(np.abs(ours - theirs)))
+        worst = max(worst, error)
+        print(f"{path.parent.name}/{path.name}: {len(freq_ghz)} noise points, "
+              f"greatest difference in NFmin (dB), Gamma_opt or Rn/z0 {error:.3g}")
     print(f"scikit-rf {skrf.__version__}: greatest difference {worst:.3g} against {TOLERANCE:g}")
     return 0 if worst <= TOLERANCE else 1
 
