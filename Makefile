@@ -3,7 +3,7 @@
 CONFIG := signoff/lna.toml
 SCHEMATIC := signoff/lna_schematic.toml
 BENCHES := sp noise compression stability stages function
-SCHEMATIC_BENCHES := op budget midpoint
+SCHEMATIC_BENCHES := op budget midpoint replica_loop
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ss_lowrc_hot ff_lowv_cold ff_highrc_cold
 VENV := build/venv
@@ -24,7 +24,7 @@ corner_at = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 run_benches = signoff sim $(CONFIG) $(BENCHES) --corner $(1) || status=1; \
 	signoff sim $(SCHEMATIC) $(SCHEMATIC_BENCHES) --corner $(1) || status=1
 
-.PHONY: typ corners mismatch crossings test check layout model datasheet clean
+.PHONY: typ corners mismatch crossings test check layout model datasheet clean views test-views
 
 typ: $(LAYOUT_GDS)
 	@status=0; $(call run_benches,tt); exit $$status
@@ -53,7 +53,7 @@ test: $(VENV)/bin/python
 	tclsh tests/run.tcl
 	mkdir -p build/tests/twoport
 	cd build/tests/twoport && ngspice -b $(CURDIR)/tests/cases/active_twoport.sp > ngspice.log 2>&1
-	$(VENV)/bin/python tests/skrf_check.py tests/cases/attenuator_3db_*.s2p tests/cases/*stable*.s2p build/tests/twoport/active_twoport.s2p
+	$(VENV)/bin/python tests/skrf_check.py tests/cases/attenuator_3db_*.s2p tests/cases/*stable*.s2p tests/cases/noisy_twoport.s2p build/tests/twoport/active_twoport.s2p
 
 # Every configuration in signoff/, whole; the cross-check also reads the amplifier's own Touchstone files
 check: test $(LAYOUT_GDS)
@@ -75,8 +75,43 @@ $(LAYOUT_GDS): layout/lna_core.tcl
 layout: $(LAYOUT_GDS)
 	signoff run signoff/lna_core.toml
 
-model datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+# The model and its typical parameters: the model bench fits them to the extracted core's own runs at tt
+MODEL_SIM := build/signoff/lna.sim.model/spec/model
+MODEL_RUN := $(MODEL_SIM)/tt/model
+
+build/model/lna.osdi: model/lna.va
+	mkdir -p build/model
+	openvaf model/lna.va -o $@
+
+model: build/model/lna.osdi $(LAYOUT_GDS)
+	rm -f $(MODEL_RUN)/lna_model.spice
+	signoff sim $(CONFIG) model --corner tt
+	cp $(MODEL_RUN)/lna_model.spice build/model/lna_model.spice
+
+# Views for the user at each locked corner: S-parameters with the amplifier's own noise parameters, and
+# the model's card fitted at that corner, beside the compiled model. The corners are independent, so
+# make -j runs them side by side.
+VIEWS := build/views
+
+views: $(foreach corner,$(CORNERS),view-$(corner))
+	cp build/model/lna.osdi $(VIEWS)/
+
+view-%: build/model/lna.osdi $(LAYOUT_GDS)
+	mkdir -p $(VIEWS)
+	rm -rf $(VIEWS)/run/$* $(VIEWS)/lna_$*.s2p $(VIEWS)/lna_$*_model.spice
+	signoff sim $(CONFIG) views model --corner $* --out $(VIEWS)/run/$* > $(VIEWS)/$*.log 2>&1 \
+	  || { tail -20 $(VIEWS)/$*.log >&2; exit 1; }
+	cp $(VIEWS)/run/$*/spec/views/$*/lna_$*.s2p $(VIEWS)/
+	cp $(VIEWS)/run/$*/spec/model/$*/model/lna_model.spice $(VIEWS)/lna_$*_model.spice
+
+# Reads the views back in Tcl and in scikit-rf; fails when make views has not run
+test-views: $(VENV)/bin/python
+	tclsh tests/views/views.test
+	$(VENV)/bin/python tests/skrf_check.py $(foreach corner,$(CORNERS),$(VIEWS)/lna_$(corner).s2p)
+
+# doc/datasheet.md and its plots from the last runs under build/signoff; they are committed with the generator
+datasheet:
+	tclsh doc/datasheet.tcl
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification for faults that a worked case can show (findings R1 to R10), a
 second reading added three cases (C1 to C3), a review of the first design added R11 to R17 and a review of the
-revised plan R18 to R22. The table gives each failing case, its severity, the fix or the reason for none, and
+revised plan R18 to R22. C4 was found while the cascade check was built. The table gives each failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Figures of signoff/lna.toml are from the extracted core and the rest from the
 schematic, on commit 84b061e or later; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt`, "op" the
 bench of that name in signoff/lna_schematic.toml, and "scratch copy" a copy of the project changed for one run
@@ -38,7 +38,8 @@ and not kept.
      - serious
      - CC is inside lna_stage2 with the vg3 feed on the gate side; the stage benches terminate s1_out through
        DC blocks of their own.
-     - op tt: M3's gate 0.8928 V against vg3 0.8928 V, supply 18.71 mA
+     - op tt: M3's gate 0.8928 V against vg3 0.8928 V, supply 18.71 mA; cascade at every corner (each
+       stage alone behind its own DC block, row cascade)
    * - R4
      - Stage-1 headroom ignored how constant gm moves the current.
      - serious
@@ -87,7 +88,8 @@ and not kept.
      - The load is noiseless (noisy=0). The source resistor is noiseless too and its 290 K noise is added in
        the post, because ngspice takes temp= on a resistor as a rise above the circuit temperature. CIN's
        bottom plates are on rfin and counted in its 110 fF estimate.
-     - tests noise-attenuator (3.000 dB at 290 K) and noise-attenuator-hot (1 + (L - 1) T/T0 at 85 C)
+     - tests noise-attenuator (3.000 dB at 290 K) and noise-attenuator-hot (1 + (L - 1) T/T0 at 85 C);
+       cascade at every corner, whose .noise runs have noiseless loads (row cascade, 6.8e-5 dB greatest)
    * - R11
      - RSH loads s1_out in the band through CF1, costing 1.5 dB of S21 and 0.25 dB of NF.
      - serious
@@ -163,9 +165,12 @@ and not kept.
      - serious
      - M3's replica drain hangs from vdd on 20 RD2, and the loop compares a tap one segment above the
        replica's drain with a tap on a matched reference resistor, so the nfet pair's inputs sit a fifth of
-       the drop above the drains, where the pair still has room at 1.62 V. With the loop broken at the replica
-       gates (scratch copy) it showed 78 to 96 degrees of phase margin at 29 to 51 MHz over the corners.
-     - function at every corner with ramp_us = 100 (startup: 0 us)
+       the drop above the drains, where the pair still has room at 1.62 V. Opened for AC at the replica's
+       gate inside the whole amplifier, the loop has 49.7 to 55.2 dB of gain at 1 Hz and 78.2 to 96.7 degrees
+       of phase margin at 28.5 to 51.1 MHz over the corners and crossings (replica_loop, commit 607e9b0 with
+       the bench added).
+     - replica_loop at every corner (row replica_loop_pm, at least 60 degrees, least 78.2 at ss_cold); tests
+       loop-*; function at every corner with ramp_us = 100 (startup)
    * - R22
      - Once lna_core has its layout key, a bench that probes a device stops with "no such device".
      - serious
@@ -193,3 +198,20 @@ and not kept.
        taken from the input port, because the drawn core keeps only its ports, which makes the term a little
        larger than from M1's gate.
      - noise at every corner (rg1_ohm); tests noise-gate-resistance and noise-gate-term
+   * - C4
+     - In the stage-alone .noise runs of the cascade check, a source with a series capacitor left s2_in with no
+       DC path (it sits between that capacitor and CC), so every operating point fell back on a transient one
+       and the noise-parameter fit refused the data at ss_lowrc_hot.
+     - serious
+     - Each source of the fit has a noiseless 1 Gohm resistor to ground, and the bench fails on a singular
+       matrix, failed stepping or a transient operating point in its log. The fit also refuses a residual
+       above 1e-4 of F.
+     - cascade at every corner (row cascade); tests fit-not-a-twoport and fit-network
+   * - C5
+     - The stage-2 feedback fault must move a figure of the model, but a row on the model's own S21 at 2.4 GHz
+       of at least 12 dB judged at tt alone cannot catch it: with RF2 at a quarter the model still gives
+       15.03 dB there (the patched transistors 14.85 dB), against 17.52 dB clean.
+     - serious: the fault would not be caught
+     - The project row model_s21 holds the model's own S21 at 2.4 GHz to the specification's 12 dB at every
+       corner. The clean model reads 12.73 dB least (ff_hot); with the fault it falls to 10.30 dB there.
+     - fault stage2_feedback_quarter_model (caught by model_s21 at ff_hot, 10.30 dB); model at every corner

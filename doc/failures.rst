@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix. A figure marked
+Each entry is a failure met while building the design and its checks, with its cause and the fix. A figure marked
 "harness" comes from a scratch testbench of one block (ideal gate bias, a modelled load), which is not kept in
 the repository. The other figures name the project's bench and corner, run on the circuits as they stood at
 that step; the current figures are in the README's table.
@@ -218,3 +218,19 @@ With RF1 at 235 ohm, S11 at ss_cold read -5.85 dB on the extracted core against 
 its estimates. RF1 at 228 ohm gave -6.10 dB and 223 ohm -6.27 dB, for 0.05 and 0.08 dB of NF at tt and 0.1 and
 0.2 dB of S21 at ff_hot (sp and noise, extracted, scratch copies). 223 ohm is kept, so S11 misses at ss_hot
 alone.
+
+Stage-alone noise runs without a DC path
+----------------------------------------
+The cascade bench's first runs fed stage 2 from sources with a series capacitor, which left s2_in between
+that capacitor and CC with no DC path. Every operating point of those runs fell back on a transient one, the
+fit's residual reached 1.5e-4 of F at ss_lowrc_hot, so the fit refused the data there, and the agreement
+elsewhere was only 0.012 dB (cascade, every corner, first cut of the bench). Each source now has a noiseless
+1 Gohm resistor to ground, and the bench fails when its log shows a singular matrix, failed stepping or a
+transient operating point. The fit residuals are near 1e-11 and the greatest error is 7e-5 dB.
+
+Model row that could not see the stage-2 fault
+----------------------------------------------
+With RF2 at a quarter the model fitted to the patched core still gives 15.03 dB at 2.4 GHz at tt (17.52 dB
+clean), so a row on the model's own S21 at 12 dB judged at tt alone would pass the fault. The row model_s21
+is judged at every corner, where the fault takes the model to 10.30 dB at ff_hot (12.73 dB clean), and the
+fault entry stage2_feedback_quarter_model fails it.

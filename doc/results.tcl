@@ -12,8 +12,8 @@ set configs {
 }
 if {![file exists README.md]} { puts stderr "results: README.md is missing"; exit 1 }
 
-set commit [exec git rev-parse --short HEAD]
-set dirty [expr {[exec git status --porcelain --untracked-files=no] ne "" ? " with uncommitted changes" : ""}]
+source [file join [file dirname [info script]] datasheet.tcl]
+set commit [datasheet::git_commit]
 
 set sections {}
 foreach {name purpose} $configs {
@@ -32,7 +32,7 @@ foreach {name purpose} $configs {
     if {![dict exists $report verdict]} { puts stderr "results: $report_path has no verdict"; exit 1 }
     set stamp [clock format [file mtime $table_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
     lappend sections "### signoff/$name.toml, $purpose\n\nFrom `signoff run signoff/$name.toml` on commit\
-$commit$dirty, $stamp, verdict [dict get $report verdict].\n\n$table"
+$commit, $stamp, verdict [dict get $report verdict].\n\n$table"
 }
 
 set begin "<!-- results: made by doc/results.tcl from the sign-off runs; do not edit by hand -->"
@@ -49,4 +49,4 @@ set readme [string replace $readme $first [expr {$last + [string length $end] - 
 set channel [open README.md w]
 puts -nonewline $channel $readme
 close $channel
-puts "results: README.md tables from $root (commit $commit$dirty)"
+puts "results: README.md tables from $root (commit $commit)"
