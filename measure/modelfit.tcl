@@ -14,22 +14,12 @@ namespace eval modelfit {
 # wrdata of v(in) and v(out) from one AC run: each line holds freq re im freq re im.
 # Returns a list of {freq v_in v_out}, each voltage {re im}.
 proc modelfit::read_sweep {path} {
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
     set points {}
     set number 0
-    foreach line $lines {
+    foreach row [table::read_rows $path 6 "a point of two complex vectors"] {
         incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} continue
-        if {[llength $words] != 6} { error "$path:$number: '$line' is not a point of two complex vectors" }
-        foreach word $words {
-            if {![string is double -strict $word]} { error "$path:$number: '$word' is not a number" }
-        }
-        lassign $words freq in_re in_im freq_again out_re out_im
-        if {$freq != $freq_again} { error "$path:$number: the two vectors disagree on the frequency" }
+        lassign $row freq in_re in_im freq_again out_re out_im
+        if {$freq != $freq_again} { error "$path: point $number: the two vectors disagree on the frequency" }
         lappend points [list $freq [cx::make $in_re $in_im] [cx::make $out_re $out_im]]
     }
     if {[llength $points] < 4} { error "$path: [llength $points] points, too few to fit" }

@@ -162,7 +162,7 @@ test model-missing-folder {a folder without the transistor runs fails} -body {
 test model-garbled-sweep {a garbled number in a sweep fails and names its line} -body {
     set path [makeFile "5.0e8 0.5 0.1 5.0e8 1.2 0.3\n6.0e8 0.5 0.1 6.0e8 1.2 O.3\n" garbled_sweep.txt]
     modelfit::read_sweep $path
-} -returnCodes error -match glob -result {*garbled_sweep.txt:2: 'O.3' is not a number}
+} -returnCodes error -match glob -result {*garbled_sweep.txt:2: *'O.3' is not a number}
 
 test model-short-sweep {a sweep line cut short fails and names its line} -body {
     set path [makeFile "5.0e8 0.5 0.1 5.0e8 1.2 0.3\n6.0e8 0.5 0.1 6.0e8\n" short_sweep.txt]
