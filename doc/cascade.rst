@@ -73,7 +73,8 @@ benches/stages.sp), the same two for .noise with noiseless terminations, and lna
 source, as in the noise bench but with no gate-resistance term. Stage 1's chain matrix loses the bench's 1 nF
 DC block, and the 30 fF of Cw_interstage (read from circuits/lna.spice) goes in as a shunt ahead of stage 2.
 
-Figures from `signoff sim signoff/lna.toml cascade` on commit 3130dd6, extracted core, in dB:
+Figures from `signoff sim signoff/lna.toml cascade --corner CORNER` on commit b5b8de8, one run a corner, extracted
+core, in dB:
 
 .. list-table::
    :header-rows: 1
@@ -169,8 +170,9 @@ At tt they give back the cascade bench's .noise figure at 50 ohm (3.9779 dB at 2
 
 measure/touchstone.tcl reads the noise section, which starts at the first line whose frequency does not rise.
 `make test-views` reads every view back in Tcl (tests/views/views.test) and in scikit-rf
-(tests/skrf_check.py), and fails when a view is missing. The model's .osdi and parameter file are meant to
-join the views through MODEL_VIEW_FILES in the Makefile once make model builds them.
+(tests/skrf_check.py), and fails when a view is missing. Beside each Touchstone file `make views` writes the
+model card fitted at that corner (lna_CORNER_model.spice, doc/model.rst) and copies the compiled model,
+lna.osdi; `make test-views` loads each card with it and compares the model's S21 at 2.4 GHz with the file's.
 
 .. list-table::
    :header-rows: 1
@@ -200,4 +202,4 @@ join the views through MODEL_VIEW_FILES in the Makefile once make model builds t
      - 5.294
      - 5.344
 
-These are from `make views` on commit 3130dd6.
+These are from `make views` on commit b5b8de8.

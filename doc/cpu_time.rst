@@ -55,6 +55,21 @@ The function bench at ss_cold with ramp_us = 100 (finding R7) took 19.8 CPU seco
 schematic configuration's benches take 1 to 2 CPU seconds a run (op with its 30 samples 14.5 s, budget 1.7 s,
 midpoint 1.7 s, nfmin 1.7 s, commit 84b061e).
 
+The command benches and the model were timed on commit b5b8de8 with GNU time (user plus system time,
+children included), one after the other on an otherwise idle machine unless a line says the runs shared it.
+This machine is faster than the one that timed the figures above: the cascade bench at tt, 54.7 CPU seconds
+in an earlier timing of the same circuits, took 33.6 here, so those figures may read high against these.
+
+- cascade at tt: 33.6 CPU seconds for one ngspice run with five copies of the core (an .sp and fifteen .noise
+  sweeps of 36 frequencies) and the fit; at all eight corners at once, 319 CPU seconds in 53 s of wall time.
+- views at tt: 7.6 CPU seconds (a 200-point .sp and seven .noise sweeps on two copies).
+- model at tt: 35.9 CPU seconds (the transistor deck, the fit, the OpenVAF build and the model runs); at the
+  seven other corners at once, 38.3 to 41.0 s each.
+- twotone, which no row reads: 123.6 CPU seconds at tt; 166.4 s at ss_hot and 165.3 s at ff_highrc_cold,
+  those two side by side.
+- `make -j5 views`, the views and model benches at each locked corner: 4 min 2 s of CPU in 46 s of wall time.
+- `make check`: 33 min 4 s of CPU in 6 min 33 s of wall time.
+
 Layout checks
 =============
 

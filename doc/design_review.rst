@@ -167,8 +167,8 @@ and not kept.
        replica's drain with a tap on a matched reference resistor, so the nfet pair's inputs sit a fifth of
        the drop above the drains, where the pair still has room at 1.62 V. Opened for AC at the replica's
        gate inside the whole amplifier, the loop has 49.7 to 55.2 dB of gain at 1 Hz and 78.2 to 96.7 degrees
-       of phase margin at 28.5 to 51.1 MHz over the corners and crossings (replica_loop, commit 607e9b0 with
-       the bench added).
+       of phase margin at 28.5 to 51.1 MHz over the corners and crossings (replica_loop, `make check` on
+       commit b5b8de8).
      - replica_loop at every corner (row replica_loop_pm, at least 60 degrees, least 78.2 at ss_cold); tests
        loop-*; function at every corner with ramp_us = 100 (startup)
    * - R22

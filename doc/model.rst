@@ -31,7 +31,7 @@ e^2 = vn^2 + in^2 Rs^2 + 2 rho vn in Rs.
 Parameters
 ----------
 
-The values are those of the typical corner from the model bench on commit 2f2bb55
+The values are those of the typical corner from the model bench on commit b5b8de8
 (build/signoff/model_corners/tt), rounded.
 
 .. list-table::
@@ -151,7 +151,7 @@ slopes between -40 and -30 dBm are 1 and 3 within 0.2.
 Results
 -------
 
-The table gives the figures of ``signoff sim signoff/lna.toml model --corner CORNER`` on commit 2f2bb55,
+The table gives the figures of ``signoff sim signoff/lna.toml model --corner CORNER`` on commit b5b8de8,
 one run a corner on the extracted core. S21 and P1dB are at 2.4 GHz. The noise figure at 2.4 GHz is the same
 for the model and the transistors at every corner, because the noise is fitted there.
 
@@ -254,7 +254,7 @@ noise at 2.4 GHz. Note the following limits:
   construction and reads low at 4.2 GHz, where the transistors' noise figure rises.
 - The intercept follows from the shape of tanh fitted to the 1 dB compression point, which puts IIP3 about
   9 dB above P1dB. The twotone bench (``signoff sim signoff/lna.toml twotone --corner tt``) runs the same two
-  tones on the extracted core and reads them with the same code. On commit 0f71cf4 it gives -8.51 dBm at
+  tones on the extracted core and reads them with the same code. On commit b5b8de8 it gives -8.51 dBm at
   tt, -10.12 dBm at ss_hot and -11.98 dBm at ff_highrc_cold, against the model's -8.93, -10.33 and
   -12.22 dBm, so the model reads 0.2 to 0.4 dB low. It has not been run at the other corners.
 - Below 0.5 GHz the high-pass poles are extrapolated, and above 6 GHz the poles are not fitted, so the model
