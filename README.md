@@ -53,10 +53,15 @@ inductor resonates with C1 alone and turns the midpoint current, and the damping
 it. Its cost against a short is 0.04 dB (doc/noise.rst). The attempts behind each miss are in
 doc/failures.rst, and the layout in doc/layout.rst.
 
+The noise figure of the two stages cascaded from their own fitted noise parameters agrees with .noise on the
+whole amplifier within 1e-4 dB at every corner (doc/cascade.rst), and the Verilog-A model, fitted at each
+corner, follows the extracted core's S21 at 2.4 GHz within 0.2 dB; its two-tone IIP3 at tt is -8.9 dBm
+(doc/model.rst). doc/datasheet.md is the datasheet, generated from the same runs.
+
 <!-- results: made by doc/results.tcl from the sign-off runs; do not edit by hand -->
 ### signoff/lna.toml, every row of the specification, on the extracted core
 
-From `signoff run signoff/lna.toml` on commit ef0731d, 2026-12-24 02:59 UTC, verdict OPEN.
+From `signoff run signoff/lna.toml` on commit e67e79e, 2026-12-24 06:39 UTC, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,18 +79,19 @@ From `signoff run signoff/lna.toml` on commit ef0731d, 2026-12-24 02:59 UTC, ver
 | time from the end of the supply ramp until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.1465 | us | ss_cold ramp_us=1 | 0 | 6.1465 | met |
 | Rollett K of the input stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.3566 |  | ss_cold | 1.3566 | 1.5444 | met |
 | Rollett K of the output stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.094 |  | ff_highrc_cold | 1.094 | 1.6246 | met |
-| cascade noise figure from chain correlation matrices against .noise, greatest difference at 2 and 4.2 GHz | at most 0.3 |  | dB |  |  |  | not measured |
-| Verilog-A model's S21 at 2.4 GHz against the transistors, typical | at most 0.5 |  | dB |  |  |  | not measured |
-| IIP3 at 2.4 GHz, two-tone on the Verilog-A model | at least -10 |  | dBm |  |  |  | not measured (stretch) |
+| cascade noise figure from chain correlation matrices against .noise, greatest difference at 2 and 4.2 GHz | at most 0.3 | 6.8e-05 | dB | ff_hot | 2.9e-05 | 6.8e-05 | met |
+| Verilog-A model's S21 at 2.4 GHz against the transistors, typical | at most 0.5 | 0.155 | dB | tt | 0.155 | 0.155 | met |
+| IIP3 at 2.4 GHz, two-tone on the Verilog-A model | at least -10 | -8.927 | dBm | tt | -8.927 | -8.927 | met (stretch) |
 | noise figure at 4.2 GHz, small-signal estimate from .noise, typical, transistors | at most 3.5 | 4.6565 | dB | tt | 4.6565 | 4.6565 | missed (stretch) |
 | noise figure at 4.2 GHz with the midpoint inductor shorted, less that as built, transistors | at least 0.1 | -0.0399 | dB | tt | -0.0399 | -0.0399 | missed |
 | midpoint inductor over the value of L = (C1 + C2)/(w^2 C1 C2) at 4 GHz, transistors | at least 0.95, at most 1.05 | 0.99988 |  | tt | 0.99988 | 0.99988 | met |
 | S11, greatest from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at most -6 | -7.4168 | dB | tt sample 23 | -8.9992 | -7.4168 | met |
 | Rollett K of the input stage alone, least from 10 MHz to 20 GHz, fixed-seed mismatch run at ss_hot, transistors | at least 1 | 1.3682 |  | ss_hot sample 23 | 1.3682 | 1.3866 | met |
+| Verilog-A model's own S21 at 2.4 GHz, fitted at each corner to the extracted transistors | at least 12 | 12.729 | dB | ff_hot | 12.729 | 19.58 | met |
 
 ### signoff/lna_schematic.toml, figures that need the schematic's devices
 
-From `signoff run signoff/lna_schematic.toml` on commit ef0731d, 2026-12-24 03:00 UTC, verdict PASS.
+From `signoff run signoff/lna_schematic.toml` on commit e67e79e, 2026-12-24 06:42 UTC, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -94,10 +100,11 @@ From `signoff run signoff/lna_schematic.toml` on commit ef0731d, 2026-12-24 03:0
 | sigma over mean of M3's current over its replica's on the fixed-seed mismatch run at typical, schematic | at most 0.03 | 0.02234 |  | tt, sigma/mean of 30 samples | 0.02234 | 0.02234 | met on the schematic |
 | shares of the noise budget against F - 1 from .noise, greatest difference at 2 and 4.2 GHz, schematic | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
 | phase of the midpoint current transfer at 4.2 GHz against 0.1 GHz, schematic | at least -45, at most 45 | -9.4754 | deg | ss_hot | -9.4754 | -4.7556 | met on the schematic |
+| phase margin of M3's replica loop, broken for AC at the replica's gate, schematic | at least 60 | 78.18 | deg | ss_cold | 78.18 | 96.74 | met on the schematic |
 
 ### signoff/lna_core.toml, the drawn core alone: DRC, LVS and one row
 
-From `signoff run signoff/lna_core.toml` on commit ef0731d, 2026-12-24 03:01 UTC, verdict PASS.
+From `signoff run signoff/lna_core.toml` on commit e67e79e, 2026-12-24 06:41 UTC, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -116,14 +123,44 @@ first if build/ has no GDS):
 `make corners CORNER=ss VDD=1.62 TEMP=85` runs the benches at one corner, plain `make corners` at every corner
 and crossing with the mismatch runs, and `make crossings` at the three crossings alone. `make layout` draws
 lna_core and runs its DRC, LVS and extraction (signoff/lna_core.toml). `make test` runs the tests of the
-measurement code with the scikit-rf cross-check, and `make check` is what CI runs: the tests, then
-`signoff run` on every configuration in signoff/, then the pending list. `make model` and `make datasheet` are
-not built yet and say so.
+measurement code with the scikit-rf cross-check. `make check` is the test command: the tests, then
+`signoff run` on every configuration in signoff/, then the pending list. CI (.ci/run) runs it and then
+`make model`, `make -j5 views`, `make test-views` and `make datasheet`, so a broken model, view or datasheet
+generator fails CI too.
+
+`make model` compiles the Verilog-A model with OpenVAF into build/model/lna.osdi and fits its typical card,
+build/model/lna_model.spice, to the extracted core's own runs at tt (doc/model.rst shows how a deck loads
+them). `make views` writes the views that a user of the block takes away, into build/views: for each locked
+corner a Touchstone file lna_CORNER.s2p from the extracted core (0.1 to 20 GHz, with the amplifier's four
+noise parameters from 0.7 to 4.2 GHz in its noise section) and the model card lna_CORNER_model.spice fitted at
+that corner, beside lna.osdi. `make test-views` reads them back in Tcl and in scikit-rf, and loads each card
+with the compiled model to compare its S21 at 2.4 GHz with the Touchstone file's. `make datasheet`
+writes doc/datasheet.md and its plots from the last `signoff run` under build/signoff, so it comes after
+`make check`.
 
 A bench can be run alone, for example `signoff sim signoff/lna.toml noise --corner tt` or
 `signoff sim signoff/lna_schematic.toml budget --corner ss_hot`; `--schematic` simulates the schematic in
 place of the extraction. The nfmin bench of signoff/lna_schematic.toml is a design study with no row, run only
-by name.
+by name, and so are the views bench and the twotone bench of signoff/lna.toml (two tones on the transistors,
+about four CPU minutes a corner, which holds the model's intercept against the circuit's).
+
+## Model
+
+model/lna.va is a behavioural two-port (rfin, rfout, vss) for system simulation and for records too long to
+run on the transistors. It holds the amplifier's input and output admittances, a forward transadmittance with
+a double high-pass corner and a pole pair above the band, a reverse feedthrough, a tanh limit ahead of the
+forward path, and white input noise as a correlated voltage and current. Its parameters are never typed in:
+the model bench fits them at each corner to sp, .noise and compression runs of the extracted core, and
+checks the model against the same transistors (row model at tt, and the project row model_s21, which holds
+the model's own S21 at 2.4 GHz to 12 dB at every corner, so that the planted stage-2 feedback fault shows in
+the model too).
+
+The model covers small-signal behaviour from 0.5 to 6 GHz, compression at 2.4 GHz and the noise at 2.4 GHz.
+It does not cover the noise figure's rise with frequency (its noise is white, so it reads low at 4.2 GHz),
+out-of-band stability (below 0.5 GHz it is extrapolated and above 6 GHz not fitted, so K up to 20 GHz stays
+with the transistors), the supply, bias, start-up, power and temperature, or AM-to-PM conversion. Its IIP3
+follows from the tanh shape fitted to the 1 dB compression point; the twotone bench gives the transistors'
+own intercept for comparison. doc/model.rst has the equations, the fit and the figures at every corner.
 
 ## Tools
 
@@ -133,6 +170,8 @@ by name.
 - Magic 8.3 with the kit's magicrc, netgen and KLayout, which signoff drives for DRC, LVS and extraction;
   $PYTHON_EXE's klayout module draws doc/layout.png (`$PYTHON_EXE doc/layout_png.py`).
 - tclsh 8.6 with tcllib and tcltest, for the measurement code under measure/ and its tests.
+- OpenVAF, which compiles model/lna.va for ngspice's OSDI interface.
+- gnuplot (Debian's gnuplot-nox, with the pngcairo terminal) for the datasheet's plots.
 - Python 3 with venv; `make test` installs scikit-rf from PyPI into build/venv for the cross-check.
 
 ## Pins
@@ -153,7 +192,8 @@ by name.
 | circuits/ | one block a file, hand-written SPICE subcircuits |
 | layout/ | the Magic script that draws lna_core from the kit's device generators |
 | benches/ | ngspice testbenches run by signoff |
-| measure/ | Tcl measurement code: Touchstone and raw-file readers, Rollett K and delta, noise figure and budget, compression |
-| tests/ | tcltest cases (tests/cases holds inputs the project wrote), the scikit-rf cross-check and the planted faults |
+| model/ | the Verilog-A model of the amplifier |
+| measure/ | Tcl measurement code: Touchstone and raw-file readers and writer, Rollett K and delta, noise figure and budget, noise-parameter fit and chain-matrix cascade, compression, the model fit, loop phase margin |
+| tests/ | tcltest cases (tests/cases holds inputs the project wrote), the views' own test, the scikit-rf cross-check and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | noise figure, design review table, design failures, crossings, CPU times, the layout picture |
+| doc/ | the datasheet (generated) with its generator and plots, noise figure, cascade check, model, design review table, design failures, crossings, CPU times, the layout picture |
