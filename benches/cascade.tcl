@@ -69,7 +69,6 @@ Rwholeload w_out 0 50 noisy=0
 set num_threads=1
 set filetype=ascii
 sp $sweep
-let Rbase = 50
 set sp_plot = \$curplot
 setplot new
 let frequency = {\$sp_plot}.frequency

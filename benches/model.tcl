@@ -1,8 +1,9 @@
 # Model bench: the extracted core's own runs, the fit, an OpenVAF build and the model alone
 
-source [file join [pwd] measure modelfit.tcl]
-source [file join [pwd] measure noise.tcl]
-source [file join [pwd] benches ngspice.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure modelfit.tcl]
+source [file join $root measure noise.tcl]
+source [file join $root benches ngspice.tcl]
 
 set tone 2.4e9
 
@@ -31,10 +32,7 @@ proc nf_at {folder freq} {
     noise::db [noise::factor [table::at [table::read_wrdata [file join $folder noise_r50.txt]] $freq] 50.0]
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} { fail "$name is not set" }
-}
-set root [pwd]
+if {[catch {ngspice::environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}} message]} { fail $message }
 set folder $env(SIGNOFF_DIR)
 set core_folder [file join $folder core]
 set model_folder [file join $folder model]
@@ -44,13 +42,8 @@ file mkdir $core_folder $model_folder
 set channel [open [file join $root benches model_core.sp] r]
 set template [split [string trimright [read $channel]] \n]
 close $channel
-set deck [list [lindex $template 0] \
-    ".include $env(SIGNOFF_HEADER)" \
-    ".include $env(SIGNOFF_NETLIST)" \
-    ".include [file join $root circuits inductor_q10.spice]" \
-    ".include [file join $root circuits lna.spice]"]
 set channel [open [file join $core_folder core.sp] w]
-puts $channel [join [concat $deck [lrange $template 1 end]] \n]
+puts $channel [join [list [lindex $template 0] {*}[ngspice::core_includes] {*}[lrange $template 1 end]] \n]
 close $channel
 run_ngspice $core_folder core.sp
 
@@ -103,7 +96,4 @@ puts [format "nf_transistor_db = %.4f" $nf_transistor]
 puts [format "nf_model_db = %.4f" $nf_model]
 puts [format "nf_transistor_4g2_db = %.4f" $nf_transistor_top]
 puts [format "nf_model_4g2_db = %.4f" $nf_model_top]
-puts [format "iip3_dbm = %.3f" [dict get $intercept iip3_dbm]]
-puts [format "iip3_level_dbm = %.1f" [dict get $intercept level_dbm]]
-puts [format "iip3_fundamental_slope = %.3f" [dict get $intercept fundamental_slope]]
-puts [format "iip3_im3_slope = %.3f" [dict get $intercept im3_slope]]
+puts [modelfit::intercept_figures $intercept]

@@ -1,6 +1,37 @@
-# One ngspice run of a command bench's deck, shared by every command bench
+# Shared by every command bench: the settings that signoff gives, the deck's include lines and one
+# ngspice run
 
-namespace eval ngspice {}
+namespace eval ngspice {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# Fails unless every variable in NAMES is set and not empty, the header and netlist files that signoff
+# names can be read, and the run folder is a folder
+proc ngspice::environment {names} {
+    global env
+    set missing {}
+    foreach name $names {
+        if {![info exists env($name)] || $env($name) eq ""} { lappend missing $name }
+    }
+    if {$missing ne {}} { error "not set: [join $missing {, }]" }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {$name in $names && ![file readable $env($name)]} { error "$name: $env($name) cannot be read" }
+    }
+    if {"SIGNOFF_DIR" in $names && ![file isdirectory $env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR: $env(SIGNOFF_DIR) is not a folder"
+    }
+}
+
+# The include lines of a deck on lna: the corner's models, the bench's netlist of lna_core (extracted or
+# schematic), the midpoint inductor and the top level
+proc ngspice::core_includes {} {
+    global env
+    variable root
+    list ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        ".include [file join $root circuits inductor_q10.spice]" \
+        ".include [file join $root circuits lna.spice]"
+}
 
 # Runs DECK (a file in FOLDER) there on one thread, with its log beside it as DECK's name .log, and
 # returns the seconds it took. A non-zero exit fails the run, and so does any log line that names an

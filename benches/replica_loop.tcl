@@ -10,9 +10,7 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} { fail "$name is not set" }
-}
+if {[catch {ngspice::environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}} message]} { fail $message }
 set folder $env(SIGNOFF_DIR)
 
 # The loop is opened for AC only: a large inductor keeps the DC path from the loop amplifier's

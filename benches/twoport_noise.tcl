@@ -22,28 +22,11 @@ set twoport::sources {
 }
 
 proc twoport::environment {} {
-    global env
-    set missing {}
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
-        if {![info exists env($name)] || $env($name) eq ""} { lappend missing $name }
-    }
-    if {$missing ne {}} { error "not set: [join $missing {, }]" }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![file readable $env($name)]} { error "$name: $env($name) cannot be read" }
-    }
-    if {![file isdirectory $env(SIGNOFF_DIR)]} { error "SIGNOFF_DIR: $env(SIGNOFF_DIR) is not a folder" }
+    ngspice::environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER}
 }
 
 proc twoport::deck_head {title} {
-    global env root
-    join [list $title \
-        ".include $env(SIGNOFF_HEADER)" \
-        ".include $env(SIGNOFF_NETLIST)" \
-        ".include [file join $root circuits inductor_q10.spice]" \
-        ".include [file join $root circuits lna.spice]" \
-        ".options sparse" \
-        "" \
-        "Vdd vdd 0 {vdd}"] \n
+    join [list $title {*}[ngspice::core_includes] ".options sparse" "" "Vdd vdd 0 {vdd}"] \n
 }
 
 # A noise source Vsrc_TAG in series with R, L and C (all noiseless) into node NODE. The 1 Gohm

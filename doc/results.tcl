@@ -2,8 +2,6 @@
 # usage: tclsh doc/results.tcl [build/signoff]
 # The text between the two marker lines is generated; edit this script, not the tables.
 
-package require json
-
 set root [expr {[llength $argv] ? [lindex $argv 0] : "build/signoff"}]
 set configs {
     lna {every row of the specification, on the extracted core}
@@ -19,17 +17,13 @@ set sections {}
 foreach {name purpose} $configs {
     set run [file join $root $name]
     set table_path [file join $run spec table.md]
-    set report_path [file join $run report.json]
-    foreach path [list $table_path $report_path] {
-        if {![file exists $path]} { puts stderr "results: $path is missing"; exit 1 }
+    if {[catch {
+        set table [string trim [datasheet::read_text $table_path]]
+        set report [datasheet::read_report [file join $run report.json]]
+    } message]} {
+        puts stderr "results: $message"
+        exit 1
     }
-    set channel [open $table_path]
-    set table [string trim [read $channel]]
-    close $channel
-    set channel [open $report_path]
-    set report [json::json2dict [read $channel]]
-    close $channel
-    if {![dict exists $report verdict]} { puts stderr "results: $report_path has no verdict"; exit 1 }
     set stamp [clock format [file mtime $table_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
     lappend sections "### signoff/$name.toml, $purpose\n\nFrom `signoff run signoff/$name.toml` on commit\
 $commit, $stamp, verdict [dict get $report verdict].\n\n$table"

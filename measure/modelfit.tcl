@@ -83,14 +83,6 @@ proc modelfit::db {value} {
     expr {20.0 * log10($magnitude)}
 }
 
-# The point of a sweep nearest to freq, which must lie within 0.1 % of it
-proc modelfit::at {points freq} {
-    foreach point $points {
-        if {abs([lindex $point 0] - $freq) <= 1e-3 * $freq} { return $point }
-    }
-    error "no point at $freq Hz"
-}
-
 # Numerics
 
 # Nelder-Mead simplex on a command prefix that takes a point and returns its cost. Stops when
@@ -522,28 +514,17 @@ proc modelfit::write_card {path name params {comment {}}} {
 # wrdata of two transient vectors on an even grid (t v t v); returns the two sample lists
 # from start up to but not including stop, and the grid step
 proc modelfit::read_tones {path start stop} {
-    set channel [open $path r]
     set first {}
     set second {}
     set times {}
-    set number 0
-    while {[gets $channel line] >= 0} {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} continue
-        if {[llength $words] != 4 || ![string is double -strict [lindex $words 0]] \
-                || ![string is double -strict [lindex $words 1]] || ![string is double -strict [lindex $words 3]]} {
-            close $channel
-            error "$path:$number: '$line' is not a time and two values"
-        }
-        lassign $words time a - b
+    foreach row [table::read_rows $path 4 "a time and two values"] {
+        lassign $row time a - b
         if {$time >= $start - 1e-16 && $time < $stop - 1e-16} {
             lappend first $a
             lappend second $b
             if {[llength $times] < 2} { lappend times $time }
         }
     }
-    close $channel
     if {[llength $times] < 2} { error "$path: no samples between $start and $stop s" }
     set step [expr {[lindex $times 1] - [lindex $times 0]}]
     set expected [expr {round(($stop - $start) / $step)}]
@@ -601,4 +582,13 @@ proc modelfit::intercept {folder} {
         lappend records [list $level $fundamental $im3]
     }
     modelfit::iip3 $records
+}
+
+# The figure lines that the model and twotone benches print from an intercept dict
+proc modelfit::intercept_figures {intercept} {
+    join [list \
+        [format "iip3_dbm = %.3f" [dict get $intercept iip3_dbm]] \
+        [format "iip3_level_dbm = %.1f" [dict get $intercept level_dbm]] \
+        [format "iip3_fundamental_slope = %.3f" [dict get $intercept fundamental_slope]] \
+        [format "iip3_im3_slope = %.3f" [dict get $intercept im3_slope]]] \n
 }

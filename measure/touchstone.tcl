@@ -60,13 +60,9 @@ proc touchstone::read_s2p {path} {
                 error "$path:$number: '$token' is not a number"
             }
         }
-        if {$noise eq {} && $pending eq {} && $freqs ne {} && [lindex $tokens 0] * $scale <= [lindex $freqs end]} {
-            set noise [list [touchstone::noise_row $path $number $tokens $scale]]
-            continue
-        }
-        if {$noise ne {}} {
+        if {$noise ne {} || ($pending eq {} && $freqs ne {} && [lindex $tokens 0] * $scale <= [lindex $freqs end])} {
             set row [touchstone::noise_row $path $number $tokens $scale]
-            if {[lindex $row 0] <= [lindex $noise end 0]} {
+            if {$noise ne {} && [lindex $row 0] <= [lindex $noise end 0]} {
                 error "$path:$number: noise frequencies do not rise"
             }
             lappend noise $row
