@@ -2,13 +2,14 @@ LNA noise budget at 2 and 4.2 GHz, each device's share of F - 1, schematic
 .include ../circuits/inductor_q10.spice
 .include ../circuits/lna_core.spice
 .include ../circuits/lna.spice
+.include high_gain.inc
 .options sparse
 
 Vdd vdd 0 {vdd}
 Vsrc src 0 dc 0 ac 1
 * noiseless source and load, as in the noise bench
 Rsrc src in 50 noisy=0
-Xdut in out vdd 0 lna
+Xdut in out vdd 0 en mute byp byp_n lna
 Rload out 0 50 noisy=0
 
 .control

@@ -26,7 +26,7 @@ proc main {} {
 * stage 1 with the midpoint inductor, s1_out through a DC block, S-parameters
 V1 sp1_in 0 dc 0 ac 1 portnum 1 z0 50
 V2 sp1_out 0 dc 0 ac 0 portnum 2 z0 50
-Xsp1 sp1_in sp1_s1 sp1_s2 sp1_rf sp1_lma sp1_lmb vdd 0 lna_core
+Xsp1 sp1_in sp1_s1 sp1_s2 sp1_rf sp1_lma sp1_lmb vdd 0 en mute byp byp_n lna_core
 Xsp1lm sp1_lma sp1_lmb inductor_q10 l={lm_midpoint}
 Csp1block sp1_s1 sp1_out $block
 Rsp1s2 sp1_s2 0 50
@@ -35,7 +35,7 @@ Rsp1rf sp1_rf 0 50
 * stage 2 alone, stage 1 idle and terminated, S-parameters
 V3 sp2_in 0 dc 0 ac 0 portnum 3 z0 50
 V4 sp2_out 0 dc 0 ac 0 portnum 4 z0 50
-Xsp2 sp2_rfin sp2_s1 sp2_in sp2_out sp2_lma sp2_lmb vdd 0 lna_core
+Xsp2 sp2_rfin sp2_s1 sp2_in sp2_out sp2_lma sp2_lmb vdd 0 en mute byp byp_n lna_core
 Xsp2lm sp2_lma sp2_lmb inductor_q10 l={lm_midpoint}
 Rsp2rfin sp2_rfin 0 50
 Csp2block sp2_s1 sp2_t 1n
@@ -43,7 +43,7 @@ Rsp2t sp2_t 0 50
 
 * stage 1 for .noise, noiseless terminations
 [twoport::source_lines s1 n1_in]
-Xn1 n1_in n1_s1 n1_s2 n1_rf n1_lma n1_lmb vdd 0 lna_core
+Xn1 n1_in n1_s1 n1_s2 n1_rf n1_lma n1_lmb vdd 0 en mute byp byp_n lna_core
 Xn1lm n1_lma n1_lmb inductor_q10 l={lm_midpoint}
 Cn1block n1_s1 n1_out $block
 Rn1load n1_out 0 50 noisy=0
@@ -52,7 +52,7 @@ Rn1rf n1_rf 0 50 noisy=0
 
 * stage 2 for .noise, stage 1 idle behind noiseless terminations
 [twoport::source_lines s2 n2_in]
-Xn2 n2_rfin n2_s1 n2_in n2_out n2_lma n2_lmb vdd 0 lna_core
+Xn2 n2_rfin n2_s1 n2_in n2_out n2_lma n2_lmb vdd 0 en mute byp byp_n lna_core
 Xn2lm n2_lma n2_lmb inductor_q10 l={lm_midpoint}
 Rn2rfin n2_rfin 0 50 noisy=0
 Cn2block n2_s1 n2_t 1n
@@ -62,7 +62,7 @@ Rn2load n2_out 0 50 noisy=0
 * whole amplifier from 50 ohm, as the noise bench has it but with no gate-resistance term
 Vwhole w_src 0 dc 0 ac 1
 Rwhole w_src w_in 50 noisy=0
-Xwhole w_in w_out vdd 0 lna
+Xwhole w_in w_out vdd 0 en mute byp byp_n lna
 Rwholeload w_out 0 50 noisy=0
 
 .control

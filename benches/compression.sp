@@ -2,6 +2,7 @@ LNA input 1 dB compression at 2.4 GHz, input power staircase from -34 to 0 dBm
 .include ../circuits/inductor_q10.spice
 .include ../circuits/lna_core.spice
 .include ../circuits/lna.spice
+.include high_gain.inc
 
 .param tone = 2.4e9
 .param step = 5n
@@ -17,7 +18,7 @@ Vlevel level 0 pwl(0 -34 4.95n -34 5n -32 9.95n -32 10n -30 14.95n -30 15n -28 1
 * source EMF peak sqrt(8 Rs P) into 50 ohm
 Bsrc emf 0 V = sqrt(8 * 50 * 1e-3 * pow(10, v(level) / 10)) * sin(2 * 3.14159265 * tone * time)
 Rsrc emf in 50
-Xdut in out vdd 0 lna
+Xdut in out vdd 0 en mute byp byp_n lna
 Rload out 0 50
 
 .control

@@ -2,13 +2,14 @@ LNA midpoint current transfer of stage 1 with the inductor as built and shorted,
 .include ../circuits/inductor_q10.spice
 .include ../circuits/lna_core.spice
 .include ../circuits/lna.spice
+.include high_gain.inc
 
 Vdd vdd 0 {vdd}
 
 * stage 1 with the midpoint inductor, s1_out through the bench's own DC block
 Rsrc1 in1 0 50
 Iin1 0 in1 dc 0 ac 1
-X1 in1 s1_out1 s2_in1 rfout1 lm_a1 lm_b1 vdd 0 lna_core
+X1 in1 s1_out1 s2_in1 rfout1 lm_a1 lm_b1 vdd 0 en mute byp byp_n lna_core
 Vlm1 lm_a1 lm_x1 0
 Xlm1 lm_x1 lm_b1 inductor_q10 l={lm_midpoint}
 Cblock1 s1_out1 out1 1n
@@ -19,7 +20,7 @@ Rout1 rfout1 0 50
 * the same with the inductor shorted
 Rsrc3 in3 0 50
 Iin3 0 in3 dc 0 ac 1
-X3 in3 s1_out3 s2_in3 rfout3 lm_a3 lm_b3 vdd 0 lna_core
+X3 in3 s1_out3 s2_in3 rfout3 lm_a3 lm_b3 vdd 0 en mute byp byp_n lna_core
 Vlm3 lm_a3 lm_b3 0
 Cblock3 s1_out3 out3 1n
 Rload3 out3 0 50

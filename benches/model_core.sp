@@ -16,7 +16,7 @@ Vlevel level 0 pwl(0 -34 4.95n -34 5n -32 9.95n -32 10n -30 14.95n -30 15n -28 1
 Bsrc emf 0 V = sqrt(8 * 50 * 1e-3 * pow(10, v(level) / 10)) * sin(2 * 3.14159265 * tone * time)
 Vin drive emf dc 0 ac 1
 Rsrc drive in 50 noisy=0
-Xdut in out vdd 0 lna
+Xdut in out vdd 0 en mute byp byp_n lna
 Rload out back 50 noisy=0
 Vout back 0 dc 0 ac 0
 

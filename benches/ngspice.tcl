@@ -23,14 +23,17 @@ proc ngspice::environment {names} {
 }
 
 # The include lines of a deck on lna: the corner's models, the bench's netlist of lna_core (extracted or
-# schematic), the midpoint inductor and the top level
-proc ngspice::core_includes {} {
+# schematic), the midpoint inductor, the top level and, unless told otherwise, the control pins held in
+# high gain
+proc ngspice::core_includes {{high_gain true}} {
     global env
     variable root
-    list ".include $env(SIGNOFF_HEADER)" \
+    set lines [list ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
         ".include [file join $root circuits inductor_q10.spice]" \
-        ".include [file join $root circuits lna.spice]"
+        ".include [file join $root circuits lna.spice]"]
+    if {$high_gain} { lappend lines ".include [file join $root benches high_gain.inc]" }
+    return $lines
 }
 
 # Runs DECK (a file in FOLDER) there on one thread, with its log beside it as DECK's name .log, and

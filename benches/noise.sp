@@ -2,6 +2,7 @@ LNA noise figure from 0.7 to 4.2 GHz, 50 ohm source at 290 K
 .include ../circuits/inductor_q10.spice
 .include ../circuits/lna_core.spice
 .include ../circuits/lna.spice
+.include high_gain.inc
 .options sparse
 
 Vdd vdd 0 {vdd}
@@ -9,7 +10,7 @@ Vsrc src 0 dc 0 ac 1
 * Noiseless source: the post adds its noise at 290 K, because ngspice takes temp= on a
 * resistor instance as a rise above the circuit temperature
 Rsrc src in 50 noisy=0
-Xdut in out vdd 0 lna
+Xdut in out vdd 0 en mute byp byp_n lna
 Rload out 0 50 noisy=0
 
 .control

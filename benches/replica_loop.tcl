@@ -46,13 +46,14 @@ set channel [open $deck w]
 puts $channel "Replica loop of stage 2, return ratio at the replica gate"
 puts $channel ".include $env(SIGNOFF_HEADER)"
 puts $channel ".include [file join $folder bias_dist_open.spice]"
-foreach name {inductor_q10 lna_stage1 lna_stage2 lna_bias lna_core lna} {
+foreach name {inductor_q10 lna_stage1 lna_stage2 lna_bias lna_bypass lna_core lna} {
     puts $channel ".include [file join $root circuits $name.spice]"
 }
+puts $channel ".include [file join $root benches high_gain.inc]"
 puts $channel {
 Vdd vdd 0 {vdd}
 Rsrc in 0 50
-Xdut in out vdd 0 lna
+Xdut in out vdd 0 en mute byp byp_n lna
 Rload out 0 50
 
 .control

@@ -2,6 +2,7 @@ LNA stages alone: stability and midpoint capacitances
 .include ../circuits/inductor_q10.spice
 .include ../circuits/lna_core.spice
 .include ../circuits/lna.spice
+.include high_gain.inc
 
 Vdd vdd 0 {vdd}
 .param r_lm = {2*3.14159265*4e9*lm_midpoint/10}
@@ -10,7 +11,7 @@ Vlm lm_value 0 {lm_midpoint}
 * stage 1 with the midpoint inductor, s1_out through the bench's own DC block
 V1 in1 0 dc 0 ac 1 portnum 1 z0 50
 V2 out1 0 dc 0 ac 0 portnum 2 z0 50
-X1 in1 s1_out1 s2_in1 rfout1 lm_a1 lm_b1 vdd 0 lna_core
+X1 in1 s1_out1 s2_in1 rfout1 lm_a1 lm_b1 vdd 0 en mute byp byp_n lna_core
 Vlm1 lm_a1 lm_x1 0
 Xlm1 lm_x1 lm_b1 inductor_q10 l={lm_midpoint}
 Cblock1 s1_out1 out1 1n
@@ -20,7 +21,7 @@ Rload1 rfout1 0 50
 * stage 2 alone, stage 1 idle and terminated
 V3 in2 0 dc 0 ac 0 portnum 3 z0 50
 V4 out2 0 dc 0 ac 0 portnum 4 z0 50
-X2 rfin2 s1_out2 in2 out2 lm_a2 lm_b2 vdd 0 lna_core
+X2 rfin2 s1_out2 in2 out2 lm_a2 lm_b2 vdd 0 en mute byp byp_n lna_core
 Xlm2 lm_a2 lm_b2 inductor_q10 l={lm_midpoint}
 Rterm2 rfin2 0 50
 Cterm2 s1_out2 t2 1n
@@ -29,7 +30,7 @@ Rterm2b t2 0 50
 * stage 1 with the midpoint inductor shorted
 V5 in3 0 dc 0 ac 1 portnum 5 z0 50
 V6 out3 0 dc 0 ac 0 portnum 6 z0 50
-X3 in3 s1_out3 s2_in3 rfout3 lm_a3 lm_b3 vdd 0 lna_core
+X3 in3 s1_out3 s2_in3 rfout3 lm_a3 lm_b3 vdd 0 en mute byp byp_n lna_core
 Vlm3 lm_a3 lm_b3 0
 Cblock3 s1_out3 out3 1n
 Rterm3 s2_in3 0 50
@@ -37,7 +38,7 @@ Rload3 rfout3 0 50
 
 * midpoint capacitances, each node driven with the other held at AC ground and the inductor
 * opened for AC with its DC path kept, so the damping resistor's conductance stays out of Im(Y)
-X4 rfin4 s1_out4 s2_in4 rfout4 lm_a4 lm_b4 vdd 0 lna_core
+X4 rfin4 s1_out4 s2_in4 rfout4 lm_a4 lm_b4 vdd 0 en mute byp byp_n lna_core
 Lopen4 lm_a4 lm_x4 1
 Rdc4 lm_x4 lm_b4 {r_lm}
 Ia4 0 lm_a4 dc 0 ac 1
@@ -47,7 +48,7 @@ Rterm4c s2_in4 0 50
 Cterm4 s1_out4 t4 1n
 Rterm4b t4 0 50
 Rload4 rfout4 0 50
-X5 rfin5 s1_out5 s2_in5 rfout5 lm_a5 lm_b5 vdd 0 lna_core
+X5 rfin5 s1_out5 s2_in5 rfout5 lm_a5 lm_b5 vdd 0 en mute byp byp_n lna_core
 Lopen5 lm_a5 lm_x5 1
 Rdc5 lm_x5 lm_b5 {r_lm}
 Ib5 0 lm_b5 dc 0 ac 1

@@ -2,6 +2,7 @@ LNA two tones at 2.4 and 2.41 GHz on the transistors, -40 and -30 dBm a tone
 .include ../circuits/inductor_q10.spice
 .include ../circuits/lna_core.spice
 .include ../circuits/lna.spice
+.include high_gain.inc
 
 .param tone_low = -40
 .param tone_high = -30
@@ -11,11 +12,11 @@ Vdd vdd 0 {vdd}
 * one amplifier a level, each between 50 ohm
 Blow emf_low 0 V = sqrt(8 * 50 * 1e-3 * pow(10, tone_low / 10)) * (sin(2 * 3.14159265 * 2.4e9 * time) + sin(2 * 3.14159265 * 2.41e9 * time))
 Rlow emf_low in_low 50
-Xlow in_low out_low vdd 0 lna
+Xlow in_low out_low vdd 0 en mute byp byp_n lna
 Rload_low out_low 0 50
 Bhigh emf_high 0 V = sqrt(8 * 50 * 1e-3 * pow(10, tone_high / 10)) * (sin(2 * 3.14159265 * 2.4e9 * time) + sin(2 * 3.14159265 * 2.41e9 * time))
 Rhigh emf_high in_high 50
-Xhigh in_high out_high vdd 0 lna
+Xhigh in_high out_high vdd 0 en mute byp byp_n lna
 Rload_high out_high 0 50
 Vlow level_low 0 {tone_low}
 Vhigh level_high 0 {tone_high}

@@ -15,11 +15,11 @@ proc main {} {
 * S-parameters
 V1 sp_in 0 dc 0 ac 1 portnum 1 z0 50
 V2 sp_out 0 dc 0 ac 0 portnum 2 z0 50
-Xsp sp_in sp_out vdd 0 lna
+Xsp sp_in sp_out vdd 0 en mute byp byp_n lna
 
 * .noise from the source set, noiseless load
 [twoport::source_lines amp n_in]
-Xn n_in n_out vdd 0 lna
+Xn n_in n_out vdd 0 en mute byp byp_n lna
 Rnload n_out 0 50 noisy=0
 
 .control

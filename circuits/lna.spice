@@ -3,8 +3,8 @@
 * stages bench prints them
 .param lm_midpoint = 6.81n
 
-.subckt lna rfin rfout vdd vss
-Xcore rfin interstage interstage rfout lm_a lm_b vdd vss lna_core
+.subckt lna rfin rfout vdd vss en mute byp byp_n
+Xcore rfin interstage interstage rfout lm_a lm_b vdd vss en mute byp byp_n lna_core
 Xlm lm_a lm_b inductor_q10 l={lm_midpoint}
 
 * estimate, s1_out to s2_in at the level above

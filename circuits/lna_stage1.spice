@@ -1,4 +1,4 @@
-.subckt lna_stage1 rfin s1_out lm_a lm_b vg2 vdd vss
+.subckt lna_stage1 rfin s1_out lm_a lm_b vg2 vdd vss en
 
 * input coupling
 * 14.6 pF in eight 30 um units, bottom plates on rfin
@@ -26,12 +26,21 @@ XCG2_1 g2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCG2_2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCG2_3 g2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* supply header
+* 3000 um in six units, about 1.1 ohm: 10 mV at 8.9 mA
+XH1_1 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
+XH1_2 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
+XH1_3 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
+XH1_4 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
+XH1_5 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
+XH1_6 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
+
 * load
 * 104 ohm in four strips, 8.9 mA at tt
-XRD1_1 vdd s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
-XRD1_2 vdd s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
-XRD1_3 vdd s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
-XRD1_4 vdd s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
+XRD1_1 top1 s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
+XRD1_2 top1 s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
+XRD1_3 top1 s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
+XRD1_4 top1 s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
 
 * shunt feedback, DC-coupled
 * The feedback has no DC block, so it stays resistive down to DC and K of the stage alone holds
@@ -39,5 +48,13 @@ XRD1_4 vdd s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
 * current, (vdd - VGS1)/RD1, and needs no gate bias.
 * 223 ohm, sets the input match with gm1 and the load; more lifts S11 over -6 dB at ss_cold
 XRF1 s1_out g1 sky130_fd_pr__res_generic_po w=2 l=9.0
+
+* power-down
+* Long devices ramp the header's gate over a few hundred ns, because a fast edge moves M1's gate
+* quickly enough to kick rfin through CIN.
+XIP en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN en_n en vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds M1's gate at vss with the header open; 1 um long, so that it does not short the gate at RF
+XHOLD g1 en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends lna_stage1

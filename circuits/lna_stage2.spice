@@ -1,4 +1,4 @@
-.subckt lna_stage2 s2_in rfout vg3 vdd vss
+.subckt lna_stage2 s2_in rfout vg3 vdd vss en mute
 
 * input coupling and gate bias
 * 7.3 pF in four 30 um units, bottom plates on s2_in
@@ -16,9 +16,14 @@ XRS gate g3 sky130_fd_pr__res_generic_po w=10 l=3
 * 9 mA, gm near 70 mS, 5 um fingers as in the bias replica
 XM3 drain g3 vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 
+* supply header
+* 300 um, about 11 ohm: 0.1 V at 9 mA. In bypass its drain capacitance ends RD2 at rfout, so it is no
+* wider; its 1:20 copy sits above M3's replica string.
+XH2 top2 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
+
 * drain load
 * 97 ohm at 9 mA, leaves 0.37 V over VDSAT at ss_hot where it reaches 118 ohm
-XRD2 vdd drain sky130_fd_pr__res_generic_po w=10 l=20
+XRD2 top2 drain sky130_fd_pr__res_generic_po w=10 l=20
 
 * shunt feedback
 * RF2 is set for stage 1's load rather than for this stage's gain: A2 is near
@@ -58,5 +63,16 @@ XCOUT_5 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCOUT_6 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCOUT_7 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCOUT_8 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* power-down
+* Long devices ramp the header's gate over a few hundred ns: a fast edge moves the drain by 1.8 V
+* and pushes it through COUT into rfout, which the closed bypass joins to rfin.
+XIP en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* mute
+* Holds M3's gate itself at vss, at RF too, so the stage is off within a cycle; held through the
+* 3 kohm feed alone, the gate took 100 ns to fall
+XMUTE gate mute vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 .ends
