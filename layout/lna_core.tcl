@@ -152,10 +152,16 @@ proc port_label {net left} {
 # on a met2 strap in the upper half of the diffusion, which runs out to a drop 0.8 um left of
 # the ring; source stripes on a strap in the lower half, out to 0.8 um right of the ring. The
 # gate contacts join on met1 rows above and below the diffusion and meet a met3 drop at the
-# centre. Returns the width used, ring and margins.
-proc mos {name type w l nf x y d g s chan} {
+# centre. Returns the width used, ring and margins. In options, strap sets the width of both
+# straps, and any other key goes to the generator.
+proc mos {name type w l nf x y d g s chan {options {}}} {
+    set band [expr {min(1.5, $w / 2.0 - 0.2)}]
+    if {[dict exists $options strap]} {
+        set band [dict get $options strap]
+        dict unset options strap
+    }
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf viagb 100
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf viagb 100 {*}$options
 
     # The offsets are the generator's own geometry. It stretches the finger pitch to 0.48 um
     # when gates shorter than 0.185 um share a diffusion.
@@ -168,9 +174,13 @@ proc mos {name type w l nf x y d g s chan} {
     set centre [expr {$x + $ring_w / 2.0}]
 
     # drain and source straps
-    set band [expr {min(1.5, $w / 2.0 - 0.2)}]
     set ydrain [expr {$top - 0.1 - $band / 2.0}]
     set ysource [expr {$bottom + 0.1 + $band / 2.0}]
+    if {$nf == 1 && $w < 1.0} {
+        # A narrow single finger has both pads at mid-height, clear of the gate rows.
+        set ydrain [expr {($top + $bottom) / 2.0}]
+        set ysource $ydrain
+    }
     set xdrain [expr {$x - 0.8}]
     set xsource [expr {$x + $ring_w + 0.8}]
     set drain_parity [expr {$nf % 2 ? 0 : 1}]
@@ -302,19 +312,20 @@ proc mim {name w l columns rows x y {flip 0}} {
 
 # Rows
 
-# A row of devices on one baseline. Each entry is {kind name sizes nets}; kind is nfet,
-# pfet, res, or space with its width as sizes. Returns the row's height.
+# A row of devices on one baseline. Each entry is {kind name sizes nets options}; kind is
+# nfet, pfet, res, or space with its width as sizes, and options go to mos. Returns the row's
+# height.
 proc row {chan x y body entries} {
     set x_start $x
     set height 0
     set x [expr {$x + 1.6}]
     foreach entry $entries {
-        lassign $entry kind name sizes nets
+        lassign $entry kind name sizes nets options
         switch $kind {
             nfet - pfet {
                 lassign $sizes w l nf
                 lassign $nets d g s
-                set used [mos $name $kind $w $l $nf $x $y $d $g $s $chan]
+                set used [mos $name $kind $w $l $nf $x $y $d $g $s $chan $options]
                 set height [expr {max($height, 2 * ($kind eq "nfet" ? 0.785 : 0.83) + $w)}]
             }
             res {
@@ -486,6 +497,10 @@ proc bias_block {x y prefix} {
     set ns ${prefix}ns
     set su ${prefix}su
     set va ${prefix}va
+    set en_n ${prefix}en_n
+    set en_on ${prefix}en_on
+    set switch_2 {2 0.15 1}
+    set switch_1 {1 0.15 1}
 
     # pfet mirror, one row of equal units with the outputs spread along it
     set groups {}
@@ -499,7 +514,10 @@ proc bias_block {x y prefix} {
         [list [pdummy ${prefix}xpdl $mirror_w $mirror_l]] \
         [interleave $groups] \
         [list [pdummy ${prefix}xpdr $mirror_w $mirror_l]] \
-        [list [list pfet ${prefix}xsp {1 20 1} [list $su vss vdd]]]]
+        [list [list pfet ${prefix}xsp {1 20 1} [list $su $en_n vdd]]] \
+        [list [list pfet ${prefix}xip $switch_2 [list $en_n en vdd]]] \
+        [list [list pfet ${prefix}xip2 $switch_2 [list $en_on $en_n vdd]]] \
+        [list [list pfet ${prefix}xoffp $switch_2 [list $vp $en_on vdd]]]]
     set y [channel_row ${prefix}mirror $x $y vdd $devices]
 
     # beta multiplier pair with its K copies, and the VGS/R pair
@@ -512,6 +530,10 @@ proc bias_block {x y prefix} {
             [list ${prefix}xna 1 [list nfet x $pair [list $vn $vn vss]]] \
             [list ${prefix}xnc [expr {$k_copies - $k_copies / 2}] [list nfet x $pair [list $vp $vn $ns]]]]] \
         [list [dummy ${prefix}xndm $pair_w $pair_l]] \
+        [list [list nfet ${prefix}xin $switch_1 [list $en_n en vss]]] \
+        [list [list nfet ${prefix}xin2 $switch_1 [list $en_on $en_n vss]]] \
+        [list [list nfet ${prefix}xoffn $switch_2 [list $vn $en_n vss]]] \
+        [list [list nfet ${prefix}xoffs $switch_1 [list $su $en_n vss]]] \
         [list [dummy ${prefix}xnvl $vgs_w $vgs_l]] \
         [list [list nfet ${prefix}xnv $vgs_unit [list $va $va vss]]] \
         [list [list nfet ${prefix}xnm $vgs_unit [list iref3 $va vss]]] \
@@ -524,7 +546,7 @@ proc bias_block {x y prefix} {
 }
 
 proc bias_dist_block {x y prefix} {
-    foreach net {s2g d3 g3 t3 u3 q3 s3 p3 off} {
+    foreach net {s2g d3 g3 t3 u3 q3 s3 p3 off top3 top_l3 en_n} {
         set $net ${prefix}$net
     }
 
@@ -539,22 +561,29 @@ proc bias_dist_block {x y prefix} {
     set tail_units 4
     set decoupling {30 3 1}
     set compensation {30 2 1}
+    set switch_2 {2 0.15 1}
+    set switch_1 {1 0.15 1}
     set resistors [concat \
         [list ${prefix}xrl2 {0p69 0.69 10.3} [list $s2g vss]] \
-        [chain ${prefix}xrr3 {generic 2 15.6} [list vdd ${prefix}rr3_1 ${prefix}rr3_2 ${prefix}rr3_3 $t3 $d3]] \
-        [chain ${prefix}xrq3 {0p69 0.69 13.0} [list vdd ${prefix}rq3_1 ${prefix}rq3_2 ${prefix}rq3_3 $u3 $q3]] \
+        [chain ${prefix}xrr3 {generic 2 15.6} [list $top3 ${prefix}rr3_1 ${prefix}rr3_2 ${prefix}rr3_3 $t3 $d3]] \
+        [chain ${prefix}xrq3 {0p69 0.69 13.0} [list $top3 ${prefix}rq3_1 ${prefix}rq3_2 ${prefix}rq3_3 $u3 $q3]] \
         [chain ${prefix}xrz {0p35 0.35 50} [list vdd ${prefix}rz_1 ${prefix}rz_2 $off]] \
-        [list ${prefix}xrf2 {0p69 0.69 3.28} {iref2 vg2}] \
-        [list ${prefix}xrf3 {0p69 0.69 3.28} [list $g3 vg3]]]
+        [list ${prefix}xfeed2 {0p69 0.69 3.28} {iref2 vg2}] \
+        [list ${prefix}xfeed3 {0p69 0.69 3.28} [list $g3 vg3]]]
 
-    # cascode gate, M3's replica and the off-state devices
+    # cascode gate, M3's replica, the off-state devices, the power-down pull-downs and the
+    # inverter
     set devices [list \
         [dummy ${prefix}xdl {*}$unit] \
         [list nfet ${prefix}xm2g [concat $unit 1] [list iref2 iref2 $s2g]] \
         [list nfet ${prefix}xm3r $replica [list $d3 $g3 vss]] \
         [list nfet ${prefix}xpd3 [concat $unit 1] [list $g3 $off vss]] \
         [list nfet ${prefix}xz {1 1 1} [list $off iref2 vss]] \
-        [dummy ${prefix}xdr {*}$unit]]
+        [dummy ${prefix}xdr {*}$unit] \
+        [list nfet ${prefix}xpt3 $switch_1 [list $top3 $en_n vss]] \
+        [list nfet ${prefix}xpl3 $switch_1 [list $top_l3 $en_n vss]] \
+        [list nfet ${prefix}xpp3 $switch_1 [list $p3 $en_n vss]] \
+        [list nfet ${prefix}xin $switch_1 [list $en_n en vss]]]
     set y [channel_row ${prefix}devices $x $y vss $devices]
 
     # drop reference, tail and the loop amplifier's pair
@@ -574,13 +603,17 @@ proc bias_dist_block {x y prefix} {
         [list nfet ${prefix}xa3_u $pair [list $g3 $u3 $s3]]
     set y [channel_row ${prefix}long $x $y vss $devices]
 
-    # the loop amplifier's pfet mirror
+    # the loop amplifier's pfet mirror, its supply switch, the strings' header and the
+    # inverter
     lassign $mirror mirror_w mirror_l
     set devices [list \
         [pdummy ${prefix}xpdl $mirror_w $mirror_l] \
-        [list pfet ${prefix}xl3_d $mirror [list $p3 $p3 vdd]] \
-        [list pfet ${prefix}xl3_o $mirror [list $g3 $p3 vdd]] \
-        [pdummy ${prefix}xpdr $mirror_w $mirror_l]]
+        [list pfet ${prefix}xl3_d $mirror [list $p3 $p3 $top_l3]] \
+        [list pfet ${prefix}xl3_o $mirror [list $g3 $p3 $top_l3]] \
+        [pdummy ${prefix}xpdr $mirror_w $mirror_l] \
+        [list pfet ${prefix}xl3_s {5 0.15 2} [list $top_l3 $en_n vdd]] \
+        [list pfet ${prefix}xh3 {5 0.15 3} [list $top3 $en_n vdd]] \
+        [list pfet ${prefix}xip $switch_2 [list $en_n en vdd]]]
     set y [channel_row ${prefix}mirror $x $y vdd $devices]
 
     set y [channel_row ${prefix}resistors $x $y vss [resistor_entries "" $resistors]]
@@ -614,7 +647,10 @@ proc stage1_block {x y} {
     set gate2_res {0p35 0.35 1}
     set load {5p73 5.73 6.2}
     set load_strips 4
+    set header {5 0.15 100}
+    set header_rows 3
     set ring_gap 0.73
+    set well_gap 1.9
 
     # input coupling and M2's gate decoupling
     set base [expr {$y + 4.0}]
@@ -625,13 +661,15 @@ proc stage1_block {x y} {
     stack [expr {$cg2_right - 1.0}] $vss_bus m3 m4
     drop shared vss [expr {$cg2_right - 1.0}] $vss_bus
 
-    # M1 and RF1 on a channel of their own
-    channel s1_m1 [expr {$g1_bus + 2.0}] {vss}
+    # M1, RF1, the gate hold-off and the inverter on a channel of their own
+    channel s1_m1 [expr {$g1_bus + 2.0}] {vss en s1_en_n}
     set ym1 [expr {[channel_top s1_m1] + 2.0}]
     row s1_m1 $x $ym1 vss [list \
         [list res xrf1 $feedback {g1 s1_out}] \
-        [list nfet xm1 [concat $finger $m1_fingers] {lm_a g1 vss}]]
-    foreach key {xm1,glow xrf1,r0} {
+        [list nfet xm1 [concat $finger $m1_fingers] {lm_a g1 vss}] \
+        [list nfet xhold {1 1 1} {g1 s1_en_n vss}] \
+        [list nfet xin1 {1 4 1} {s1_en_n en vss}]]
+    foreach key {xm1,glow xrf1,r0 xhold,d} {
         lassign [at $key] px py
         path m3 0.4 $px $py $px $g1_bus
         stack $px $g1_bus m3 m4
@@ -651,7 +689,7 @@ proc stage1_block {x y} {
     set xload $xm2
     set load_top 0
     for {set strip 1} {$strip <= $load_strips} {incr strip} {
-        lassign [res xrd1_$strip {*}$load $xload $yload s1_out vdd ""] used top
+        lassign [res xrd1_$strip {*}$load $xload $yload s1_out top1 ""] used top
         set xload [expr {$xload + $used - 1.0}]
         set load_top [expr {max($load_top, $top)}]
     }
@@ -720,20 +758,55 @@ proc stage1_block {x y} {
     path m4 0.4 $xg $yg $x_down $yg $x_down $g2_bus
     path m4 0.4 $xr $yr $xr $yg
 
-    # vdd and vg2 on a channel above the column
-    channel s1_top [expr {max($load_top, [dict get $geometry(xrg2) top]) + 2.0}] {vdd vg2}
+    # supply and bias on a channel above the column, top1 on its highest track
+    channel s1_top [expr {max($load_top, [dict get $geometry(xrg2) top]) + 2.0}] \
+        {vg2 en s1_en_n vdd top1} 1.5 0.8
     for {set strip 1} {$strip <= $load_strips} {incr strip} {
-        drop s1_top vdd {*}[at xrd1_$strip,r1]
+        drop s1_top top1 {*}[at xrd1_$strip,r1]
     }
     drop s1_top vg2 {*}[at xrg2,r0]
 
-    return [list $cg2_right [channel_top s1_top] $x_rise $ybar $pad_a $ya $pad_b $yb]
+    # supply header in rows of two over the channel, the lowest row with the inverter's pfet
+    set y_head [expr {[channel_top s1_top] + 2.0}]
+    set height [row s1_top $x $y_head vdd [list \
+        [list pfet xh1_1 $header {top1 s1_en_n vdd}] \
+        [list pfet xh1_2 $header {top1 s1_en_n vdd}] \
+        [list pfet xip1 {1 2 1} {s1_en_n en vdd}]]]
+    set y_row $y_head
+    for {set level 1} {$level < $header_rows} {incr level} {
+        set y_next [expr {$y_row + $height + $well_gap}]
+        foreach column {1 2} {
+            set below xh1_[expr {2 * $level - 2 + $column}]
+            set name xh1_[expr {2 * $level + $column}]
+            set xh [dict get $geometry($below) x]
+            mos $name pfet {*}$header $xh $y_next top1 s1_en_n vdd ""
+
+            # drain and source pads joined up the column on met4, gates on met3
+            foreach end {d s} {
+                lassign [at $below,$end] px py
+                lassign [at $name,$end] qx qy
+                stack $px $py m3 m4
+                stack $qx $qy m3 m4
+                path m4 0.4 $px $py $qx $qy
+            }
+            lassign [at $below,g] gx gy
+            lassign [at $name,glow] - hy
+            path m3 0.4 $gx $gy $gx $hy
+            ring_bridge [expr {$xh + 0.3}] [expr {$y_next - $well_gap - 0.05}] [expr {$xh + 0.6}] [expr {$y_next + 0.05}]
+        }
+        set y_row $y_next
+    }
+    set head_top [expr {$y_row + $height}]
+
+    return [list $cg2_right $head_top $x_rise $ybar $pad_a $ya $pad_b $yb]
 }
 
-# Stage 2: one row on the shared channel, with the gate-side resistors and M3 under CC, then
-# RD2 and RF2A; CC, COUT and CF2 stand above it, each flipped so that its bus on the row's
-# side is the RF net that the row needs. Returns the right edge, then where rfout and s2_in
-# leave their arrays' far buses: {x_right x_rfout y_rfout x_s2_in y_s2_in}.
+# Stage 2: one row on the shared channel, with the gate-side resistors, the mute pull-down and
+# M3 under CC, then RD2, RF2A and the inverter's nfet, and the header with the inverter's pfet
+# in a row of their own beyond; CC, COUT and CF2 stand above it, each flipped so that its bus
+# on the row's side is the RF net that the row needs. Returns the right edges of the arrays
+# and of the rows, then where rfout and s2_in leave their arrays' far buses:
+# {x_right x_rows x_rfout y_rfout x_s2_in y_s2_in}.
 proc stage2_block {x y} {
     global pin geometry
 
@@ -751,20 +824,31 @@ proc stage2_block {x y} {
         [list res xrf2b {generic 2 24} {fbb gate}] \
         [list res xrg {0p69 0.69 5.3} {vg3 gate}] \
         [list res xrs {generic 10 3} {g3 gate}] \
+        [list nfet xmute {5 0.15 2} {gate mute vss}] \
         [list nfet xm3 [concat $finger $m3_fingers] {drain g3 vss}] \
-        [list res xrd2 {generic 10 20} {vdd drain}] \
+        [list res xrd2 {generic 10 20} {top2 drain}] \
         [list space gap $spacer {}] \
-        [list res xrf2a {generic 2 24} {drain fba}]]]
+        [list res xrf2a {generic 2 24} {drain fba}] \
+        [list nfet xin2 {0.5 8 1} {s2_en_n en vss}]]]
+
+    # RD2's foot reaches the header on the top2 track
+    set last $geometry(xin2)
+    set x_head [expr {[dict get $last x] + [dict get $last width] + 3.0}]
+    row shared $x_head $yrow vdd [list \
+        [list pfet xh2 {5 0.15 60} {top2 s2_en_n vdd}] \
+        [list pfet xip2 {0.42 8 1} {s2_en_n en vdd}]]
+    set head $geometry(xip2)
+    set x_rows [expr {[dict get $head x] + [dict get $head width] + 2.4}]
 
     set ymim [expr {$yrow + $height + 4.0}]
     lassign [mim xcc $unit $unit {*}$coupling [expr {$x + 8.0}] $ymim 1] cc_left cc_right gate_bus s2_in_bus
     lassign [mim xcout $unit $unit {*}$output_cap [expr {$cc_right + 6.0}] $ymim 1] out_left out_right drain_bus rfout_bus
     lassign [mim xcf2 $unit $unit {*}$feedback_cap [expr {$out_right + 6.0}] $ymim 1] cf2_left cf2_right fba_bus fbb_bus
 
-    # gate: the three heads up to CC's bus
+    # gate: the three heads and the mute pull-down's drain up to CC's bus
     set xs {}
-    foreach name {xrf2b xrg xrs} {
-        lassign [at $name,r1] px py
+    foreach key {xrf2b,r1 xrg,r1 xrs,r1 xmute,d} {
+        lassign [at $key] px py
         stack $px $py m3 m4
         path m4 0.4 $px $py $px $gate_bus
         lappend xs $px
@@ -815,32 +899,53 @@ proc stage2_block {x y} {
 
     set x_out [expr {$out_right + 1.0}]
     path m4 0.8 $out_right $rfout_bus $x_out $rfout_bus
-    return [list $cf2_right $x_out $rfout_bus [expr {$cc_left + 8.0}] $s2_in_bus]
+    return [list $cf2_right $x_rows $x_out $rfout_bus [expr {$cc_left + 8.0}] $s2_in_bus]
 }
 
-# The core: bias and distribution at the bottom under a shared channel of vdd, vss, vg2 and
-# vg3, then stage 1 from the input edge and stage 2 toward the output edge. The bias side
-# shares the trunks at the left edge; stage 1 has its own column at its left.
+# The core: bias and distribution at the bottom under a shared channel of supplies, bias and
+# control, then stage 1 from the input edge and stage 2 toward the output edge. The bias side
+# shares the trunks at the left edge; stage 1 has its own column at its left. The bypass line
+# runs on met5 over the shared channel from S1 under the rfin wire to S2 beside rfout at the
+# right edge, with S3 at its middle.
 proc core_cell {} {
-    global extent direct
+    global extent direct geometry track
     new_cell lna_core
-    set direct {rfin g1 lm_a lm_b s1_out g2 s2_in gate g3 drain fba fbb rfout}
+    set direct {rfin g1 lm_a lm_b s1_out g2 s2_in gate g3 drain fba fbb rfout line gs1 gs2 gs3}
     set trunks_left 0.5
     set x 60.0
     set y [bias_block $x 0 b_]
     set y [bias_dist_block $x $y d_]
-    channel shared $y {vdd vss vg2 vg3}
+    channel shared $y {vdd vss vg2 vg3 en s2_en_n top2 mute byp byp_n}
     set y [channel_top shared]
-
     set column1 [expr {$x - 10.0}]
-    lassign [stage1_block $x $y] s1_right s1_top x_rise y_rise x_lm_a y_lm_a x_lm_b y_lm_b
-    lassign [stage2_block [expr {$s1_right + 8.0}] $y] s2_right x_out y_out x_in y_in
+    set switch_res {0p35 0.35 17.5}
+    set y_line [expr {$track(shared,vdd) + 1.5}]
+
+    # S1 under the rfin wire, which runs along its drain strap, and its gate resistor above.
+    # S1 and S2 take narrow straps, because their drains are the RF ports.
+    set x_s1 [expr {$column1 - 12.0}]
+    set y_s1 [expr {$y + 0.3}]
+    mos byp_xs1 nfet 3.5 0.15 8 $x_s1 $y_s1 rfin gs1 line "" {strap 0.5}
+    set s1 $geometry(byp_xs1)
+    row_body shared vss [expr {$x_s1 - 1.6}] [expr {$x_s1 + [dict get $s1 width]}] $y_s1
+    lassign [at byp_xs1,d] x_tap y_rfin
+    stack $x_tap $y_rfin m3 m4
+    lassign [at byp_xs1,g] gx gy
+    set y_res [expr {$y_s1 + [dict get $s1 height] + 0.73}]
+    res byp_xrgs1 {*}$switch_res [expr {$gx - 0.74}] $y_res gs1 byp shared
+    lassign [at byp_xrgs1,r0] - fy
+    path m3 0.4 $gx $gy $gx $fy
+    ring_bridge [expr {$gx - 0.44}] [expr {$y_res - 0.78}] [expr {$gx - 0.14}] [expr {$y_res + 0.05}]
+    set res_height [expr {[dict get $geometry(byp_xrgs1) top] - $y_res}]
+
+    lassign [stage1_block $x [expr {$y_rfin - 2.5}]] s1_right s1_top x_rise y_rise x_lm_a y_lm_a x_lm_b y_lm_b
+    lassign [stage2_block [expr {$s1_right + 8.0}] $y] s2_right s2_rows x_out y_out x_in y_in
 
     # Ports on the top edge: lm_a and lm_b straight up on met5, s1_out up on met5 and along
     # the edge on met4 to its label beside s2_in's. rfout leaves over CF2 on met5.
     set y_edge [expr {max($s1_top + 3.0, $y_out + 12.0)}]
     set y_label [expr {$y_edge - 0.8}]
-    set y_run [expr {$y_edge - 3.2}]
+    set y_run [expr {$y_out + 10.5}]
     path m5 1.6 $x_lm_a $y_lm_a $x_lm_a $y_edge
     path m5 1.6 $x_lm_b $y_lm_b $x_lm_b $y_edge
     path m4 0.8 $x_out $y_out $x_out $y_run
@@ -851,6 +956,44 @@ proc core_cell {} {
     stack $x_rise $y_label m4 m5
     path m4 0.8 $x_rise $y_label $x_label $y_label
 
+    # S2 right of CF2 under the rfout run, its gate resistor below it
+    set x_s2 [expr {$s2_right + 3.0}]
+    set y_s2 [expr {$y_run - 9.5}]
+    mos byp_xs2 nfet 5 0.15 16 $x_s2 $y_s2 rfout gs2 line "" {strap 0.5}
+    lassign [at byp_xs2,d] dx dy
+    path m3 0.4 $dx $dy $dx $y_run
+    stack $dx $y_run m3 m5
+    lassign [at byp_xs2,glow] gx gy
+    set x_res [expr {$gx - 1.54}]
+    set y_res [expr {$y_s2 - 0.73 - $res_height}]
+    res byp_xrgs2 {*}$switch_res $x_res $y_res byp gs2 shared
+    lassign [at byp_xrgs2,r1] - hy
+    path m3 0.4 $gx $hy $gx $gy
+    ring_bridge [expr {$x_res + 0.3}] [expr {$y_s2 - 0.93}] [expr {$x_res + 0.6}] [expr {$y_s2 + 0.05}]
+    row_body shared vss $x_res [expr {$x_res + [dict get $geometry(byp_xrgs2) width]}] $y_res
+
+    # the line, then S3 and the bleed resistor where half its length is reached
+    lassign [at byp_xs1,s] x_start y_start
+    lassign [at byp_xs2,s] x_end y_end
+    stack $x_start $y_start m3 m5
+    stack $x_end $y_end m3 m5
+    path m5 1.6 $x_start $y_start $x_start $y_line $x_end $y_line $x_end $y_end
+    set length [expr {($y_start - $y_line) + ($x_end - $x_start) + ($y_end - $y_line)}]
+    set x_middle [expr {$x_start + $length / 2.0 - ($y_start - $y_line)}]
+    set x_shunt [on_grid [expr {max($x_middle - 0.8, $s2_rows + 1.0)}]]
+    row shared $x_shunt [expr {$y + 2.0}] vss [list \
+        [list nfet byp_xs3 {5 0.15 4} {line gs3 vss}] \
+        [list res byp_xrgs3 $switch_res {gs3 byp_n}] \
+        [list res byp_xrb $switch_res {line vss}]]
+    lassign [at byp_xs3,g] gx gy
+    lassign [at byp_xrgs3,r0] fx fy
+    path m3 0.4 $gx $gy $fx $gy $fx $fy
+    foreach key {byp_xs3,d byp_xrb,r0} {
+        lassign [at $key] px py
+        stack $px $py m3 m5
+        path m5 1.6 $px $py $px $y_line
+    }
+
     finish_channels [list \
         [list $trunks_left {b_* d_* shared}] \
         [list $column1 {s1_* shared} 2.0]]
@@ -858,10 +1001,10 @@ proc core_cell {} {
     set right [expr {$extent + 2.0}]
     path m5 1.6 $x_out $y_run $right $y_run
 
-    foreach net {vdd vss} {
+    foreach net {vdd vss en mute byp byp_n} {
         port_label $net $trunks_left
     }
-    port_at rfin metal4 0.5 [expr {$y + 2.5}] 0.3
+    port_at rfin metal4 0.5 $y_rfin 0.3
     port_at rfout metal5 [expr {$right - 0.8}] $y_run 0.5
     port_at lm_a metal5 $x_lm_a $y_label 0.5
     port_at lm_b metal5 $x_lm_b $y_label 0.5
@@ -901,8 +1044,8 @@ file delete {*}[glob -nocomplain *.mag]
 if {[info exists env(LAYOUT_BLOCKS)]} {
     set x 40.0
     foreach {cell ports body} [list \
-            lna_bias {iref2 iref3 vdd vss} [list bias_block $x 0 b_] \
-            lna_bias_dist {iref2 iref3 vg2 vg3 vdd vss} [list bias_dist_block $x 0 d_]] {
+            lna_bias {iref2 iref3 vdd vss en} [list bias_block $x 0 b_] \
+            lna_bias_dist {iref2 iref3 vg2 vg3 vdd vss en} [list bias_dist_block $x 0 d_]] {
         block_cell $cell $ports $body
         gds write $cell.gds
     }
