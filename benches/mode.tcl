@@ -37,9 +37,9 @@ set measured_cycles 20
 set tone_period [expr {1.0 / $tone}]
 set window_length [expr {$measured_cycles * $tone_period}]
 
-# Step held at 100 ps for 100 ns after each control edge, so that ringing at rfin is resolved
-set fine_step 100e-12
-set fine_span 100e-9
+# Step held at 200 ps for 50 ns after each control edge, so that ringing at rfin is resolved
+set fine_step 200e-12
+set fine_span 50e-9
 
 # Each event is {time pin level}
 proc sequence_to_high_gain {start} {

@@ -1,9 +1,10 @@
 .subckt lna_bypass rfin rfout byp byp_n vss
 
 * series switch at rfin
-* 40 um, near 20 ohm at 1.8 V of gate drive. Its off capacitance is most of the 30 fF that rfin can
-* take before S11 at ss_cold passes -6 dB, so it is no wider; the drain takes the inner stripes.
-XS1 rfin gs1 line vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* 28 um, near 29 ohm at 1.8 V of gate drive. With its wiring it is most of the 30 fF that rfin can
+* take before S11 at ss_cold passes -6 dB: drawn at 40 um it added 35 fF. The drain takes the inner
+* stripes.
+XS1 rfin gs1 line vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 * 20 kohm, the gate follows the channel at RF
 XRGS1 byp gs1 vss sky130_fd_pr__res_high_po_0p35 l=17.5
 
