@@ -3,7 +3,8 @@ Design review
 
 The plan was read against the specification for faults that a worked case can show (findings R1 to R10), a
 second reading added three cases (C1 to C3), a review of the first design added R11 to R17 and a review of the
-revised plan R18 to R22. C4 was found while the cascade check was built. The table gives each failing case, its severity, the fix or the reason for none, and
+revised plan R18 to R22. C4 was found while the cascade check was built, and a review of the drawn design and of
+the plan for the bypass mode added R23 to R32. The table gives each failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Figures of signoff/lna.toml are from the extracted core and the rest from the
 schematic, on commit 84b061e or later; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt`, "op" the
 bench of that name in signoff/lna_schematic.toml, and "scratch copy" a copy of the project changed for one run
@@ -178,6 +179,76 @@ and not kept.
        schematic's midpoint bench. Headroom, the replica ratio, the noise budget and alpha come from benches
        run on the schematic under signoff/lna_schematic.toml, whose rows say that they are schematic figures.
      - every bench of signoff/lna.toml in CI, on the extracted core
+   * - R23
+     - nf, s11 and s21 miss after three or more recorded attempts each, for a shared cause: the DC-coupled
+       stage 1 has only VGS1 of headroom at 1.62 V.
+     - serious
+     - The lock carries out_of_reach on each row, naming one record a file (doc/attempts/nf_*.rst,
+       s11_*.rst, s21_*.rst); lm_benefit has the same in signoff/lna.toml. The rows stay printed as unmet.
+     - signoff run of signoff/lna.toml: the four rows read "recorded as out of reach"
+   * - R24
+     - The stage-2 feedback fault named spec:s21, which misses at ff_hot on the clean design.
+     - minor
+     - The patched copy of commit 6db804d was run once at every corner and crossing (stages, stability and
+       function, extracted): K of stage 2 alone fell to 0.79 to 0.94 at 10 MHz at every corner (1.09 least
+       clean), and the transient gain to 10.09 dB at ff_hot. The fault now names spec:stage2_k, and the model
+       row model_s21 still catches it through the model.
+     - faults check of signoff/lna.toml (stage2_feedback_quarter, stage2_feedback_quarter_model)
+   * - R25
+     - lna_bias_dist named its gate feeds XRF2 and XRF3, like stage 2's feedback resistor.
+     - minor
+     - They are XFEED2 and XFEED3, in the schematic and in the drawing.
+     - lvs of lna_core
+   * - R26
+     - With lna_bias alone disabled, the replica loop's mirror passes 0.23 to 0.65 mA into the hold-off.
+     - serious
+     - en opens a series pfet (XL3_S) above the mirror and a 1:20 header copy above both replica strings,
+       and small nfets hold the strings, the mirror's supply and p3 at vss. The bypass current is leakage:
+       0.3 uA at tt and 31 uA at ff_hot (mode, schematic).
+     - mode at every corner (bypass_idd, from the transient after the amplifier has run)
+   * - R27
+     - The powered-down amplifier loads both ports.
+     - serious
+     - pfet headers open RD1 (3000 um, 1.1 ohm) and RD2 (300 um, 11 ohm), and XHOLD holds M1's gate at vss.
+       A 1000 um stage-2 header ended RD2 at AC ground through its own capacitance, so it is 300 um. On the
+       extracted core the MIM bottom plates, M1's gate and RF1 still load the ports, and bypass S21 and S11
+       miss (doc/failures.rst). The bypass fault (S3's gate on byp) takes bypass S21 from -6.8 to -10.9 dB
+       at tt, but its row misses on the clean design too, so the fault is pending.
+     - bypass at every corner (bypass_s21, bypass_s11); fault bypass_shunt_gate
+   * - R28
+     - Anything at rfin beyond about 30 fF loses S11 at ss_cold.
+     - serious
+     - S1 was drawn alone first: at 40 um it added 35 fF and S11 at ss_cold fell from -6.275 to -5.995 dB
+       (sp, extracted, scratch copy). It is now 28 um, about 25 fF, with no DC block on its rfin side. The rest
+       of the drawn mode still costs about 0.2 dB there, and S11 at ss_cold reads -5.89 dB.
+     - sp at ss_cold on the extracted core (s11); doc/layout.rst
+   * - R29
+     - Make before break closes the bypass around a running amplifier, which then oscillates.
+     - serious
+     - Mute holds M3's gate at vss through a 10 um nfet in lna_stage2. Held through the hold-off at g3, as
+       first planned, the gate still sat at 0.6 V a cycle later and the loop oscillated with 406 mV peak to
+       peak at rfin (mode, schematic, tt). With mute at the gate, rfin moves by at most 60 mV peak to peak
+       with no tone through reset and both changes, and muted S21 reads -16.7 dB or less.
+     - mode at every corner (mode_change_rfin); mute at every corner (mute_s21)
+   * - R30
+     - A mode bench under a continuous tone would take 37 CPU minutes a corner.
+     - medium
+     - benches/mode.tcl runs the waits at a 20 ns step with no tone, holds a 200 ps step for 50 ns after each
+       control edge, and puts the 2.4 GHz tone in five windows of 24 cycles (before each change and at each
+       deadline). Its CPU time is in doc/cpu_time.rst.
+     - doc/cpu_time.rst
+   * - R31
+     - The power row has 0.33 mW of room at tt.
+     - minor
+     - The mode's inverters and switches draw no static current in high gain; the headers' drop lowers
+       stage 1's current a little. Power at tt reads 33.49 mW on the schematic (33.67 mW before).
+     - function tt (power)
+   * - R32
+     - Before the logic's reset its outputs can come up as high gain with the bypass closed.
+     - medium
+     - The mode bench ramps the supply with the pins in the reset state (bypass, muted), the logic's supply
+       rising with the analog one, and then runs the sequence to high gain.
+     - mode at every corner
    * - C1
      - The damping that stage 1 needs stops LM from resonating, and no row notices.
      - serious

@@ -234,3 +234,73 @@ With RF2 at a quarter the model fitted to the patched core still gives 15.03 dB 
 clean), so a row on the model's own S21 at 12 dB judged at tt alone would pass the fault. The row model_s21
 is judged at every corner, where the fault takes the model to 10.30 dB at ff_hot (12.73 dB clean), and the
 fault entry stage2_feedback_quarter_model fails it.
+
+The entries below were met while the gain-step bypass mode was built. Their figures come from runs on the
+schematic (`signoff sim signoff/lna.toml BENCH --corner CORNER --schematic`) on the working tree before
+commit 9ad5fe1, unless they say otherwise.
+
+Stage-2 header loading rfout in bypass
+--------------------------------------
+The first header above RD2 was 1000 um wide (3.3 ohm, 30 mV at 9 mA). In bypass its drain capacitance ends RD2
+at AC ground, so rfout sees RD2 through COUT, and bypass S21 read -5.27 dB at 4.2 GHz at tt (bypass). Without
+that header's capacitance it read 1.3 dB better. The header is now 300 um (11 ohm, 0.1 V at 9 mA), and the
+replica loop keeps stage 2's current (below), which gave -4.19 dB. A 200 um header gained 0.2 dB more at ss_hot
+but took 0.26 dB from S21 at 2.4 GHz at ff_hot, where the function row has 0.5 dB of margin, so it was
+dropped. The attempts on bypass S21 are in doc/attempts/bypass_s21_*.rst.
+
+Replica reference below the header
+----------------------------------
+With the header copy above M3's replica string alone, the loop held the replica's drop against a reference
+string hanging from vdd, so the header's 0.1 V came out of RD2's drop and stage 2 fell from 7.50 to 6.49 mA at
+ss_hot (op). Both strings now hang from the copy, which cancels its drop, and stage 2 runs 7.48 mA there.
+
+Floating nodes in power-down
+----------------------------
+In bypass the replica strings, the loop amplifier's mirror and its output node had no DC path, and the bypass
+compression transient stopped with "timestep too small" at 15 ns, naming one of them. Small nfets now hold the
+strings' top, the mirror's supply and p3 at vss while en is low. The run still stopped at the same level edge
+with a 4 ps step limit while 3 ps and 5 ps ran, so the bench uses 3 ps.
+
+Mute through the replica loop's hold-off
+----------------------------------------
+Mute first lifted the hold-off, which holds g3 low, as the plan had it. Stage 2's gate sits behind the 3 kohm
+feed and CC, so it still read 0.6 V a cycle after mute, when the bypass closed, and the amplifier oscillated
+around the bypass: 406 mV peak to peak at rfin at tt, with the gate swinging from 0.5 to 1.1 V (mode). A 10 um
+nfet now holds M3's gate itself at vss, at RF too, and lna_stage2 takes mute, while lna_bias_dist takes only
+en. A transmission gate that opened the feed while muted kept vg3 in place, but at ss_cold its resistance at
+mid-rail slowed the supply start-up to 11.7 us (function), so it was removed.
+
+Header edges kicking rfin
+-------------------------
+With 4 um and 2 um inverters driving the headers, stage 2's drain rose by 1.7 V in 30 ns and M1's gate by
+1.7 V in 50 ns when en rose in bypass. Through COUT, the closed bypass and CIN that reached rfin as a 197 mV
+kick at tt (mode). Longer inverter devices slow both headers' gates to a few hundred ns, and rfin now moves by
+at most 60 mV peak to peak (ff_cold). Slowing stage 2's gate further with an nfet of w = 0.42 um and l = 20 um
+made the operating point at zero supply fail at the slow corners, the same device at w = 0.5 um did not, and
+the start-up at ss_cold rose to 11.7 us, so the drivers stay at 4 and 8 um of length.
+
+Stage 2's return after mute
+---------------------------
+When mute falls, M3's gate recharges through its 3 kohm feed while CF2 carries the drain's fall back to the
+gate, and the supply current takes 2.7 to 6 us to come within 2 % of its final value. With the plan's 10 us
+start-up wait, high gain came 12.9 us after the request at tt (mode). The wait is a setting of the logic, so
+the mode bench uses 208 cycles at 52 MHz (4 us). High gain then comes 7.0 to 10.0 us after the request at the
+five corners, and the gain at the 12 us deadline is within 0.03 dB of the settled gain.
+
+Input match at ss_cold with the bypass mode
+-------------------------------------------
+S1 was first 40 um, from its 26 fF on the schematic. Drawn, with its contacts, strap and gate wiring, it added
+35 fF at rfin, and S11 at ss_cold fell from -6.275 dB to -5.995 dB with S1 alone drawn on the core of commit
+6db804d (sp, extracted, scratch copy). S1 is now 28 um, about 25 fF. With the whole mode drawn, S11 at ss_cold
+reads -5.89 dB (sp, extracted, working tree after commit 9ad5fe1). Taking S1 out of that extraction gives
+only -6.04 dB, and shorting the stage-1 header -5.92 dB, so the rest of the drawn mode costs about 0.2 dB of
+the 0.27 dB of margin that the row had. Lowering RF1 by 5 ohm would buy 0.17 dB but costs 0.03 dB of noise
+figure at tt, where the mode has already used 0.08 of its 0.1 dB. The row s11, already out of reach at
+ss_hot, now misses at ss_cold too.
+
+Bypass loss on the extracted core
+---------------------------------
+The schematic gave bypass S21 -4.38 dB at tt at 4.2 GHz, the extracted core -6.96 dB with a 3 um line and
+-6.82 dB with a 1.6 um line (bypass tt). The schematic has no MIM bottom plates, and the extraction puts
+127 fF of CIN's on rfin and 144 fF of COUT's on rfout, besides 0.2 pF on the 625 um line and S1's narrower
+width. Bypass S11 moved from -9.76 to -6.74 dB for the same reason. Both rows stay in signoff/pending.

@@ -30,6 +30,32 @@ rfin-CIN-+--|| M1
 lna_bias (beta multiplier, start-up, VGS/R) --iref2, iref3--> lna_bias_dist --vg2 (cascode gate), vg3 (M3 replica loop)-->
 ```
 
+## Gain-step bypass
+
+When a strong signal arrives, the receiver steps the amplifier out of the path: the amplifier is powered
+down and a passive path of three nfet switches joins rfin to rfout. S1 sits against rfin and S2 against
+rfout, each with a 20 kohm gate resistor so that its gate follows the channel at RF, and S3 grounds the line
+between them in high gain. pfet headers lift RD1 and RD2 off the supply in bypass, so that the powered-down
+stages load the ports less, a small nfet then holds M1's gate at vss, and en reaches every branch of the bias.
+Mute holds M3's gate at vss with the amplifier running, so that the bypass never closes a loop around a live
+amplifier while the mode changes.
+
+| Mode | en | mute | byp | byp_n | Path |
+|---|---|---|---|---|---|
+| high gain | 1 | 0 | 0 | 1 | amplifier; S1 and S2 open, S3 grounds the line |
+| bypass | 0 | 1 | 1 | 0 | S1 and S2 closed, S3 open; bias off, headers open, M1's gate at vss |
+
+The control pins take the logic's 1.8 V levels at any supply in the range. The mode changes in this order,
+one clock cycle a step: to bypass, mute rises, then byp and byp_n switch, then en falls; to high gain, en
+rises with mute still high, the start-up wait passes, byp and byp_n switch back, then mute falls. The mode
+bench drives the pins in that order at 52 MHz with a 4 us wait (208 cycles), because stage 2 needs about
+3 us after mute falls.
+
+Everything the bypass adds at rfin in high gain, S1's off capacitance with its wiring, is held to 30 fF,
+because S11 at ss_cold has that much margin. S1 is therefore 40 um wide (near 20 ohm), and the loss of the
+bypass at the top of the band comes mostly from S1 and from M1's gate and RF1, which stay on rfin. The bypass
+rows and their figures are in the results tables below and in doc/datasheet.md.
+
 ## Results
 
 The tables are the sign-off tool's own, written into this file by `tclsh doc/results.tcl` from the runs named
@@ -182,6 +208,9 @@ own intercept for comparison. doc/model.rst has the equations, the fit and the f
 | rfout | output | RF output into 50 ohm, AC coupled |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and ground |
+| en | input | 1 enables the amplifier, 0 powers every branch down; logic levels, 1.8 V |
+| mute | input | 1 holds stage 2's gate at vss with the amplifier running; logic levels |
+| byp, byp_n | input | 1 and 0 close the bypass path; logic levels, always complementary |
 | lm_a, lm_b | analog | midpoint inductor ports of lna_core (M1 drain, M2 source), on the core's edge |
 | s1_out, s2_in | analog | interstage ports of lna_core, joined in lna |
 
