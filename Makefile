@@ -2,7 +2,7 @@
 
 CONFIG := signoff/lna.toml
 SCHEMATIC := signoff/lna_schematic.toml
-BENCHES := sp noise compression stability stages function
+BENCHES := sp noise compression stability stages function bypass bypass_compression mute enable mode
 SCHEMATIC_BENCHES := op budget midpoint replica_loop
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ss_lowrc_hot ff_lowv_cold ff_highrc_cold
@@ -55,11 +55,12 @@ test: $(VENV)/bin/python
 	cd build/tests/twoport && ngspice -b $(CURDIR)/tests/cases/active_twoport.sp > ngspice.log 2>&1
 	$(VENV)/bin/python tests/skrf_check.py tests/cases/attenuator_3db_*.s2p tests/cases/*stable*.s2p tests/cases/noisy_twoport.s2p build/tests/twoport/active_twoport.s2p
 
-# Every configuration in signoff/, whole; the cross-check also reads the amplifier's own Touchstone files
+# Every configuration in signoff/, whole; the cross-check also reads the amplifier's own Touchstone files.
+# Four tool runs at a time: a stages deck, five copies of the extracted core, takes 4.7 GB.
 check: test $(LAYOUT_GDS)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
+	  signoff run -j 4 $$config || status=1; \
 	done; \
 	$(VENV)/bin/python tests/skrf_check.py build/signoff/lna/spec/stability/*/lna.s2p || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

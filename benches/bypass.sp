@@ -20,6 +20,8 @@ Rbyp_n byp_n_drive byp_n 1k
 
 .control
 sp lin 36 0.7e9 4.2e9
+let Rbase = 50
+wrs2p bypass.s2p
 let s21 = db(S_2_1)
 let s11 = db(S_1_1)
 let s22 = db(S_2_2)

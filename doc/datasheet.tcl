@@ -283,9 +283,10 @@ proc datasheet::deck_setting {path pattern} {
     error "$path: no line matches $pattern"
 }
 
-# S21, S11 and K against frequency from the stability bench's Touchstone file
-proc datasheet::sweep_sparams {folder} {
-    set path [file join $folder lna.s2p]
+# S21, S11 and K against frequency from a bench's Touchstone file
+proc datasheet::sweep_sparams {folder {name lna.s2p}} {
+    set path [file join $folder $name]
+    if {![file isfile $path]} { error "$path is missing" }
     set data [touchstone::read_s2p $path]
     set points {}
     foreach freq [dict get $data freq_ghz] parameters [dict get $data s] {
@@ -328,6 +329,10 @@ proc datasheet::corner_data {runs corner values} {
     set sparams [sweep_sparams [file join $spec stability $corner]]
     agree "K at $corner" [column_min $sparams 3] [value_at $values k $corner $values_path] 1e-3
 
+    set bypass [sweep_sparams [file join $spec bypass $corner] bypass.s2p]
+    agree "S21 in bypass at $corner" [column_min $bypass 1] [value_at $values bypass_s21 $corner $values_path] 1e-3
+    agree "S11 in bypass at $corner" [column_max $bypass 2] [value_at $values bypass_s11 $corner $values_path] 1e-3
+
     set noise [sweep_noise [file join $spec noise $corner]]
     agree "NF at $corner" [column_max $noise 1] [value_at $values nf $corner $values_path] 2e-4
 
@@ -339,7 +344,7 @@ proc datasheet::corner_data {runs corner values} {
     set op_log [file join $runs lna_schematic spec op $corner run.log]
     set op [read_figures $op_log]
 
-    dict create sparams $sparams noise $noise steps $steps \
+    dict create sparams $sparams bypass $bypass noise $noise steps $steps \
         id1 [figure $op id1_ma $op_log] id3 [figure $op id3_ma $op_log] idd_schematic [figure $op idd_ma $op_log] \
         idd [figure $function idd_ma $function_log] power [figure $function power_mw $function_log]
 }
@@ -395,6 +400,29 @@ proc datasheet::pin_table {path cell meanings} {
     join $lines \n
 }
 
+# Modes: each control pin's level as the mode's own testbench drives it
+
+proc datasheet::mode_table {modes} {
+    variable root
+    set pins {en mute byp byp_n}
+    set lines [list "| Mode | [join $pins { | }] | Operation |" "|---[string repeat |--- [expr {[llength $pins] + 1}]]|"]
+    foreach {mode deck operation} $modes {
+        set levels {}
+        foreach pin $pins {
+            set volts [deck_setting [file join $root $deck] "^\\s*V$pin\\s+\\S+\\s+\\S+\\s+dc\\s+(\\S+)"]
+            if {$volts eq "0"} {
+                lappend levels 0
+            } elseif {$volts eq "1.8"} {
+                lappend levels 1
+            } else {
+                error "$deck drives $pin at $volts V, which is not a logic level"
+            }
+        }
+        lappend lines "| $mode | [join $levels { | }] | $operation |"
+    }
+    join $lines \n
+}
+
 # Plots
 
 proc datasheet::write_columns {path points} {
@@ -403,10 +431,21 @@ proc datasheet::write_columns {path points} {
     write_text $path "[join $lines \n]\n"
 }
 
+# using is a list of columns to draw from each corner's file, in the corner's colour. The first is
+# drawn solid and any other dotted, because dashes mark the limits.
 proc datasheet::plot {work name title settings corners data_name using source} {
     set curves {}
+    set type 0
     foreach corner $corners {
-        lappend curves "'[file join $work ${data_name}_$corner.dat]' using $using with lines linewidth 1.5 title '$corner'"
+        incr type
+        set key "title '$corner'"
+        set dashes 1
+        foreach columns $using {
+            lappend curves "'[file join $work ${data_name}_$corner.dat]' using $columns with lines linetype $type\
+dashtype $dashes linewidth 1.5 $key"
+            set key notitle
+            set dashes 3
+        }
     }
     set script [join [list \
         "set terminal pngcairo size 640,400 noenhanced font 'sans,9'" \
@@ -458,6 +497,16 @@ proc datasheet::draw_plots {work corners config source} {
         "set xlabel 'input power (dBm)'" "set ylabel 'gain (dB)'" \
         "set arrow 1 from first [limit_of $config p1db min], graph 0 to first [limit_of $config p1db min], graph 1 nohead dashtype 2 linewidth 2"] \
         $corners steps 1:2 "$source, compression bench"
+
+    set s21_min [limit_of $config bypass_s21 min]
+    set s11_max [limit_of $config bypass_s11 max]
+    plot $work bypass "S21 and S11 in bypass on the extracted core" [list \
+        "set xrange \[0.7:4.2\]" "set yrange \[-30:0\]" "set xlabel 'frequency (GHz)'" "set ylabel 'S21 and S11 (dB)'" \
+        "set arrow 1 from 0.7,$s21_min to 4.2,$s21_min nohead dashtype 2 linewidth 2" \
+        "set arrow 2 from 0.7,$s11_max to 4.2,$s11_max nohead dashtype 2 linewidth 2" \
+        "set label 2 'S21 limit' at 4.15,$s21_min right offset 0,0.7" \
+        "set label 3 'S11 limit' at 4.15,$s11_max right offset 0,-0.7"] \
+        $corners bypass {1:2 1:3} "$source, bypass bench"
 }
 
 # The document
@@ -582,6 +631,12 @@ proc datasheet::document {runs corners lna rows data records commit values} {
     set vdd_range "[tcl::mathfunc::min {*}$vdd_values] to [tcl::mathfunc::max {*}$vdd_values] V"
     set temp_range "[tcl::mathfunc::min {*}$temp_values] to [tcl::mathfunc::max {*}$temp_values] C"
 
+    set control_pins {
+        en {{logic input} "1 runs both stages and the bias, 0 opens the supply headers and stops the bias"}
+        mute {{logic input} "1 holds M3's gate at vss, which silences stage 2"}
+        byp {{logic input} "1 closes the series switches that join rfin and rfout to the bypass line"}
+        byp_n {{logic input} "1 closes the shunt switch that grounds the bypass line, the complement of byp"}
+    }
     set core_pins {
         rfin {input "RF input, 50 ohm, AC coupled"}
         s1_out {output "stage 1 output, joined to s2_in in lna"}
@@ -592,6 +647,7 @@ proc datasheet::document {runs corners lna rows data records commit values} {
         vdd {supply "supply"}
         vss {ground "ground and substrate"}
     }
+    set core_pins [dict merge $core_pins $control_pins]
     set inductor_pins {
         a {analog "to lm_a"}
         b {analog "to lm_b"}
@@ -601,6 +657,12 @@ proc datasheet::document {runs corners lna rows data records commit values} {
         rfout {output "RF output into 50 ohm, AC coupled"}
         vdd {supply "supply"}
         vss {ground "ground and substrate"}
+    }
+    set top_pins [dict merge $top_pins $control_pins]
+
+    set modes {
+        {high gain} benches/high_gain.inc "amplifier running, bypass open with its line grounded"
+        bypass benches/bypass.sp "amplifier powered down and muted, rfin joined to rfout through the series switches"
     }
 
     set sections {}
@@ -613,9 +675,9 @@ altband-cascode-lna is a 0.7 to 4.2 GHz low-noise amplifier hard block on SKY130
 receivers. The input stage is a cascode with resistive shunt feedback and an inductor between its common-source and\
 common-gate devices. The output stage is a common-source amplifier with resistive shunt feedback that drives 50 ohm.\
 Stage 1's feedback is DC-coupled, so it sets its own current through RD1. A constant-gm beta\
-multiplier with a start-up branch biases the cascode gate and a replica of M3 that sets stage 2's current. There\
-is no trim. The core (lna_core) is\
-drawn in Magic, and the midpoint inductor (inductor_q10) and the interstage join are placed at the level above (lna).
+multiplier with a start-up branch biases the cascode gate and a replica of M3 that sets stage 2's current. For a\
+gain step, the amplifier can be powered down and bypassed by nMOS switches from rfin to rfout. There is no trim.\
+The core (lna_core) is drawn in Magic, and the midpoint inductor (inductor_q10) and the interstage join are placed at the level above (lna).
 
 !\[layout of lna_core\](layout.png)"
 
@@ -632,6 +694,19 @@ The midpoint inductor, inductor_q10 (6.81 nH with Q = 10 at 4 GHz in lna):
 The amplifier, lna, with the inductor and the interstage join in place:
 
 [pin_table circuits/lna.spice lna $top_pins]"
+
+    lappend sections "## Modes
+
+The control logic sets one of two modes. Every row of the specification is judged in high gain, except the rows of\
+the bypass, bypass_compression, mute, enable and mode benches, which the Run column names.
+
+[mode_table $modes]
+
+The logic inputs take 0 and 1.8 V levels, and every testbench drives them through 1 kohm. The logic changes\
+mode in an order that never lets the closed bypass join rfin and rfout around a running stage 2. To bypass,\
+mute rises first, byp and byp_n follow a cycle later and en falls a cycle after that. To high gain, en rises\
+first, the bypass opens once the amplifier has had its start-up wait and mute falls a cycle later. The mode\
+bench drives this order, and its rows judge the time each change takes and the kick at rfin."
 
     lappend sections "## Operating conditions
 
@@ -696,7 +771,13 @@ the input 1 dB compression limit.
 
 !\[compression\](datasheet_compression.png)
 
-!\[Rollett K\](datasheet_k.png)"
+!\[Rollett K\](datasheet_k.png)
+
+S21 and S11 in bypass come from the bypass bench on the extracted core, swept from 0.7 to 4.2 GHz with the\
+amplifier powered down. S21 is drawn solid and S11 dotted, and the dashed lines are their limits in\
+bypass.
+
+!\[S21 and S11 in bypass\](datasheet_bypass.png)"
 
     lappend sections "## Model
 
@@ -758,8 +839,9 @@ proc datasheet::main {argv} {
     set data [dict create]
     foreach corner $corners {
         set sweeps [corner_data $runs $corner [dict get $values_of lna]]
-        dict set data $corner [dict remove $sweeps sparams noise steps]
+        dict set data $corner [dict remove $sweeps sparams bypass noise steps]
         write_columns [file join $work sparams_$corner.dat] [dict get $sweeps sparams]
+        write_columns [file join $work bypass_$corner.dat] [dict get $sweeps bypass]
         write_columns [file join $work noise_$corner.dat] [dict get $sweeps noise]
         write_columns [file join $work steps_$corner.dat] [dict get $sweeps steps]
     }
@@ -772,7 +854,7 @@ proc datasheet::main {argv} {
 
     # Nothing reaches the output folder until every part is made
     file mkdir $out
-    foreach name {s21 s11 nf compression k} {
+    foreach name {s21 s11 nf compression k bypass} {
         file copy -force [file join $work datasheet_$name.png] $out
     }
     if {[file normalize [file join $out layout.png]] ne [file normalize $layout]} { file copy -force $layout $out }

@@ -61,6 +61,17 @@ test datasheet-unknown-row {a row that the configuration does not hold fails} -b
     generate $runs
 } -match glob -result {1 0 {*'a row of an older configuration' is not in the configuration*}}
 
+test datasheet-no-bypass-sweep {a bypass run folder without its Touchstone file fails and names it} -body {
+    set folder [file join [makeDirectory no_bypass_sweep] lna spec bypass tt]
+    file mkdir $folder
+    datasheet::sweep_sparams $folder bypass.s2p
+} -returnCodes error -match glob -result {*bypass/tt/bypass.s2p is missing}
+
+test datasheet-mode-level {a control pin driven between the logic levels fails} -body {
+    set deck [makeFile "* half-driven en\nVen en_drive 0 dc 0.9\nVmute mute_drive 0 dc 0\n" half_en.sp]
+    datasheet::mode_table [list {high gain} $deck "amplifier running"]
+} -returnCodes error -match glob -result {*half_en.sp drives en at 0.9 V, which is not a logic level}
+
 # Helpers
 
 test datasheet-table-bars {an escaped bar stays in the row's text} -body {
@@ -82,5 +93,26 @@ test datasheet-best {the best figure of a lower limit, an upper limit and a wind
         [datasheet::best_figure {min 19.6 max 20.4} {least 19.745 greatest 20.199}] \
         [datasheet::best_figure {min 12} {least "" greatest ""}]
 } -result {17.548 10.86 20.199 {}}
+
+test datasheet-bypass-sweep {S21 and S11 in dB against GHz from a bypass Touchstone file} -body {
+    set folder [makeDirectory bypass_sweep]
+    makeFile [join {
+        "!2-port S-parameter file"
+        "# Hz S RI R 50"
+        "!freq ReS11 ImS11 ReS21 ImS21 ReS12 ImS12 ReS22 ImS22"
+        " 7.000000e+08 1.000000e-01 0.000000e+00 5.000000e-01 0.000000e+00 5.000000e-01 0.000000e+00 1.000000e-01 0.000000e+00"
+        " 4.200000e+09 0.000000e+00 2.000000e-01 -6.000000e-01 0.000000e+00 -6.000000e-01 0.000000e+00 0.000000e+00 2.000000e-01"
+    } \n] bypass.s2p $folder
+    lmap point [datasheet::sweep_sparams $folder bypass.s2p] {
+        lmap value [lrange $point 0 2] { format %.3f $value }
+    }
+} -result {{0.700 -6.021 -20.000} {4.200 -4.437 -13.979}}
+
+test datasheet-modes {each mode's pin levels as its testbench drives them} -body {
+    split [datasheet::mode_table {
+        {high gain} benches/high_gain.inc "amplifier running"
+        bypass benches/bypass.sp "amplifier powered down"
+    }] \n
+} -result {{| Mode | en | mute | byp | byp_n | Operation |} |---|---|---|---|---|---| {| high gain | 1 | 0 | 0 | 1 | amplifier running |} {| bypass | 0 | 1 | 1 | 0 | amplifier powered down |}}
 
 cleanupTests
