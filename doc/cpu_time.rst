@@ -70,6 +70,14 @@ in an earlier timing of the same circuits, took 33.6 here, so those figures may 
 - `make -j5 views`, the views and model benches at each locked corner: 4 min 2 s of CPU in 46 s of wall time.
 - `make check`: 33 min 4 s of CPU in 6 min 33 s of wall time.
 
+The mode bench (benches/mode.tcl) was timed at ss_cold on the extracted core before its rows were written,
+with a 100 ps step held for 100 ns after each control edge: ngspice took 516 s of wall time for 35709 points
+while two whole sign-off runs shared the machine, so the figure reads high (command.log of
+`signoff sim signoff/lna.toml mode --corner ss_cold`, working tree after commit 9ad5fe1). On the schematic
+the same bench took 16 s at tt. The fine step is now 200 ps for 50 ns, which was not timed again. A stages
+run, five copies of the extracted core, takes 4.7 GB and 71 s alone at tt (GNU time), so `make check` runs
+four tool runs at a time.
+
 Layout checks
 =============
 

@@ -171,3 +171,12 @@ Undamped, the lagging current turns the RF1 loop regenerative and stage 1 is pot
 0.04 dB against a short (row lm_benefit, noise bench at tt). M2's share of F - 1 at 4.2 GHz is 0.06 at tt,
 so even a perfect midpoint could save only about 0.1 dB here. The first design's three attempts (3 to 500
 ohm of damping) are in doc/failures.rst.
+
+Cost of the bypass mode
+-----------------------
+
+The bypass mode leaves S1's off capacitance at rfin (about 25 fF as drawn), a 1.1 ohm header above RD1 and a
+small hold-off nfet at M1's gate. NF at 4.2 GHz at tt on the extracted core reads 4.6565 dB without the mode
+(signoff run on commit e67e79e) and 4.733 dB with it (`signoff sim signoff/lna.toml noise --corner tt` on the
+working tree after commit 9ad5fe1, S1 at 28 um), 0.077 dB more, within the 0.1 dB that the mode may cost. On
+the schematic the same pair reads 4.3586 and 4.4178 dB.
