@@ -2,21 +2,12 @@ LNA in bypass: S-parameters from 0.7 to 4.2 GHz with the amplifier powered down
 .include ../circuits/inductor_q10.spice
 .include ../circuits/lna_core.spice
 .include ../circuits/lna.spice
+.include bypass.inc
 
 Vdd vdd 0 {vdd}
 V1 in 0 dc 0 ac 1 portnum 1 z0 50
 V2 out 0 dc 0 ac 0 portnum 2 z0 50
 Xdut in out vdd 0 en mute byp byp_n lna
-
-* control pins in bypass, at the logic's 1.8 V levels through 1 kohm
-Ven en_drive 0 dc 0
-Ren en_drive en 1k
-Vmute mute_drive 0 dc 1.8
-Rmute mute_drive mute 1k
-Vbyp byp_drive 0 dc 1.8
-Rbyp byp_drive byp 1k
-Vbyp_n byp_n_drive 0 dc 0
-Rbyp_n byp_n_drive byp_n 1k
 
 .control
 sp lin 36 0.7e9 4.2e9

@@ -2,6 +2,7 @@ LNA in bypass: input 1 dB compression at 2.4 GHz, input power staircase from -16
 .include ../circuits/inductor_q10.spice
 .include ../circuits/lna_core.spice
 .include ../circuits/lna.spice
+.include bypass.inc
 
 .param tone = 2.4e9
 .param step = 5n
@@ -19,16 +20,6 @@ Bsrc emf 0 V = sqrt(8 * 50 * 1e-3 * pow(10, v(level) / 10)) * sin(2 * 3.14159265
 Rsrc emf in 50
 Xdut in out vdd 0 en mute byp byp_n lna
 Rload out 0 50
-
-* control pins in bypass, at the logic's 1.8 V levels through 1 kohm
-Ven en_drive 0 dc 0
-Ren en_drive en 1k
-Vmute mute_drive 0 dc 1.8
-Rmute mute_drive mute 1k
-Vbyp byp_drive 0 dc 1.8
-Rbyp byp_drive byp 1k
-Vbyp_n byp_n_drive 0 dc 0
-Rbyp_n byp_n_drive byp_n 1k
 
 .control
 save v(emf) v(out) v(level)

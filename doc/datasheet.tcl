@@ -662,7 +662,7 @@ proc datasheet::document {runs corners lna rows data records commit values} {
 
     set modes {
         {high gain} benches/high_gain.inc "amplifier running, bypass open with its line grounded"
-        bypass benches/bypass.sp "amplifier powered down and muted, rfin joined to rfout through the series switches"
+        bypass benches/bypass.inc "amplifier powered down and muted, rfin joined to rfout through the series switches"
     }
 
     set sections {}

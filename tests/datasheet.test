@@ -111,7 +111,7 @@ test datasheet-bypass-sweep {S21 and S11 in dB against GHz from a bypass Touchst
 test datasheet-modes {each mode's pin levels as its testbench drives them} -body {
     split [datasheet::mode_table {
         {high gain} benches/high_gain.inc "amplifier running"
-        bypass benches/bypass.sp "amplifier powered down"
+        bypass benches/bypass.inc "amplifier powered down"
     }] \n
 } -result {{| Mode | en | mute | byp | byp_n | Operation |} |---|---|---|---|---|---| {| high gain | 1 | 0 | 0 | 1 | amplifier running |} {| bypass | 0 | 1 | 1 | 0 | amplifier powered down |}}
 
