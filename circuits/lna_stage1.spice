@@ -50,8 +50,8 @@ XRD1_4 top1 s1_out vss sky130_fd_pr__res_high_po_5p73 l=6.2
 XRF1 s1_out g1 sky130_fd_pr__res_generic_po w=2 l=9.0
 
 * power-down
-* Long devices ramp the header's gate over a few hundred ns, because a fast edge moves M1's gate
-* quickly enough to kick rfin through CIN.
+* Long devices slow the header's gate to tens of ns: with a fast edge M1's gate jumped within a
+* nanosecond and kicked rfin through CIN.
 XIP en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN en_n en vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds M1's gate at vss with the header open; 1 um long, so that it does not short the gate at RF

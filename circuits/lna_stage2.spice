@@ -65,8 +65,8 @@ XCOUT_7 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCOUT_8 drain rfout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * power-down
-* Long devices ramp the header's gate over a few hundred ns: a fast edge moves the drain by 1.8 V
-* and pushes it through COUT into rfout, which the closed bypass joins to rfin.
+* Long devices slow the header's gate to tens of ns: a fast edge moves the drain by 1.8 V within a
+* nanosecond and pushes it through COUT into rfout, which the closed bypass joins to rfin.
 XIP en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIN en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -272,12 +272,12 @@ mid-rail slowed the supply start-up to 11.7 us (function), so it was removed.
 
 Header edges kicking rfin
 -------------------------
-With 4 um and 2 um inverters driving the headers, stage 2's drain rose by 1.7 V in 30 ns and M1's gate by
-1.7 V in 50 ns when en rose in bypass. Through COUT, the closed bypass and CIN that reached rfin as a 197 mV
-kick at tt (mode). Longer inverter devices slow both headers' gates to a few hundred ns, and rfin now moves by
-at most 60 mV peak to peak (ff_cold). Slowing stage 2's gate further with an nfet of w = 0.42 um and l = 20 um
-made the operating point at zero supply fail at the slow corners, the same device at w = 0.5 um did not, and
-the start-up at ss_cold rose to 11.7 us, so the drivers stay at 4 and 8 um of length.
+With 4 um and 2 um inverters driving the headers, stage 2's drain rose by 1.1 V in 2 ns when en rose in
+bypass, and M1's gate moved within a nanosecond with s1_out. Through COUT, the closed bypass and CIN that
+reached rfin as a 197 mV kick at tt (mode). With inverter devices 4 um and 8 um long, both nodes take 30 to
+50 ns, and rfin moves by at most 60 mV peak to peak (ff_cold). Slowing stage 2's gate further with an nfet of
+w = 0.42 um and l = 20 um made the operating point at zero supply fail at the slow corners (the same device
+at w = 0.5 um did not), so the drivers stay at 4 and 8 um of length.
 
 Stage 2's return after mute
 ---------------------------
