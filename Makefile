@@ -56,11 +56,11 @@ test: $(VENV)/bin/python
 	$(VENV)/bin/python tests/skrf_check.py tests/cases/attenuator_3db_*.s2p tests/cases/*stable*.s2p tests/cases/noisy_twoport.s2p build/tests/twoport/active_twoport.s2p
 
 # Every configuration in signoff/, whole; the cross-check also reads the amplifier's own Touchstone files.
-# Four tool runs at a time: a stages deck, five copies of the extracted core, takes 4.7 GB.
+# Six tool runs at a time: a stages deck, five copies of the extracted core, takes 2.4 GB.
 check: test $(LAYOUT_GDS)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run -j 4 $$config || status=1; \
+	  signoff run -j 6 $$config || status=1; \
 	done; \
 	$(VENV)/bin/python tests/skrf_check.py build/signoff/lna/spec/stability/*/lna.s2p || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

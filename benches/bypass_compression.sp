@@ -23,8 +23,9 @@ Rload out 0 50
 
 .control
 save v(emf) v(out) v(level)
-* A 4 ps step limit stops with 'timestep too small' at the 15 ns level edge in bypass; 3 ps runs
-tran 2p 90n 0 3p
+* 8 ps, 52 points a cycle: at tt P1dB reads 10.941 dBm against 10.943 dBm with 3 ps, and all eight corners
+* run. On the earlier extraction of 1018 devices a 4 ps limit stopped at the 15 ns level edge.
+tran 2p 90n 0 8p
 let w = 2 * 3.14159265 * 2.4e9
 let out_sin = v(out) * sin(w * time)
 let out_cos = v(out) * cos(w * time)

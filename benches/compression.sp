@@ -23,7 +23,9 @@ Rload out 0 50
 
 .control
 save v(emf) v(out) v(level)
-tran 2p 90n 0 4p
+* 8 ps, 52 points a cycle: at tt each step's gain agrees with a 4 ps run within 0.003 dB, in 11365
+* points against 22795
+tran 2p 90n 0 8p
 let w = 2 * 3.14159265 * 2.4e9
 let out_sin = v(out) * sin(w * time)
 let out_cos = v(out) * cos(w * time)

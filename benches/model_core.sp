@@ -46,7 +46,8 @@ wrdata reverse.txt v(in) v(out)
 
 * fundamental over the last eight cycles of each step
 save v(emf) v(out)
-tran 2p 90n 0 4p
+* the compression bench's step, 8 ps
+tran 2p 90n 0 8p
 let w = 2 * 3.14159265 * 2.4e9
 let out_sin = v(out) * sin(w * time)
 let out_cos = v(out) * cos(w * time)

@@ -27,13 +27,14 @@ XCG2_2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCG2_3 g2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * supply header
-* 3000 um in six units, about 1.1 ohm: 10 mV at 8.9 mA
-XH1_1 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
-XH1_2 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
-XH1_3 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
-XH1_4 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
-XH1_5 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
-XH1_6 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
+* 3000 um in six units, about 1.1 ohm: 10 mV at 8.9 mA. 20 um fingers, as a DC switch needs no
+* short ones: the extracted netlist, simulated finger by finger, holds 150 of them, not 600.
+XH1_1 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=25 ad=75.4 as=75.4 pd=527.54 ps=527.54
+XH1_2 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=25 ad=75.4 as=75.4 pd=527.54 ps=527.54
+XH1_3 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=25 ad=75.4 as=75.4 pd=527.54 ps=527.54
+XH1_4 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=25 ad=75.4 as=75.4 pd=527.54 ps=527.54
+XH1_5 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=25 ad=75.4 as=75.4 pd=527.54 ps=527.54
+XH1_6 top1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=25 ad=75.4 as=75.4 pd=527.54 ps=527.54
 
 * load
 * 104 ohm in four strips, 8.9 mA at tt

@@ -18,8 +18,8 @@ XM3 drain g3 vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 p
 
 * supply header
 * 300 um, about 11 ohm: 0.1 V at 9 mA. In bypass its drain capacitance ends RD2 at rfout, so it is no
-* wider; its 1:20 copy sits above M3's replica string.
-XH2 top2 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
+* wider; its 1:20 copy sits above M3's replica string. 15 um fingers, so that the copy is one of them.
+XH2 top2 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.38
 
 * drain load
 * 97 ohm at 9 mA, leaves 0.37 V over VDSAT at ss_hot where it reaches 118 ohm

@@ -612,7 +612,7 @@ proc bias_dist_block {x y prefix} {
         [list pfet ${prefix}xl3_o $mirror [list $g3 $p3 $top_l3]] \
         [pdummy ${prefix}xpdr $mirror_w $mirror_l] \
         [list pfet ${prefix}xl3_s {5 0.15 2} [list $top_l3 $en_n vdd]] \
-        [list pfet ${prefix}xh3 {5 0.15 3} [list $top3 $en_n vdd]] \
+        [list pfet ${prefix}xh3 {15 0.15 1} [list $top3 $en_n vdd]] \
         [list pfet ${prefix}xip $switch_2 [list $en_n en vdd]]]
     set y [channel_row ${prefix}mirror $x $y vdd $devices]
 
@@ -647,10 +647,9 @@ proc stage1_block {x y} {
     set gate2_res {0p35 0.35 1}
     set load {5p73 5.73 6.2}
     set load_strips 4
-    set header {5 0.15 100}
-    set header_rows 3
+    set header {20 0.15 25}
+    set header_units 6
     set ring_gap 0.73
-    set well_gap 1.9
 
     # input coupling and M2's gate decoupling
     set base [expr {$y + 4.0}]
@@ -766,36 +765,15 @@ proc stage1_block {x y} {
     }
     drop s1_top vg2 {*}[at xrg2,r0]
 
-    # supply header in rows of two over the channel, the lowest row with the inverter's pfet
+    # supply header in one row over the channel, with the inverter's pfet
     set y_head [expr {[channel_top s1_top] + 2.0}]
-    set height [row s1_top $x $y_head vdd [list \
-        [list pfet xh1_1 $header {top1 s1_en_n vdd}] \
-        [list pfet xh1_2 $header {top1 s1_en_n vdd}] \
-        [list pfet xip1 {1 2 1} {s1_en_n en vdd}]]]
-    set y_row $y_head
-    for {set level 1} {$level < $header_rows} {incr level} {
-        set y_next [expr {$y_row + $height + $well_gap}]
-        foreach column {1 2} {
-            set below xh1_[expr {2 * $level - 2 + $column}]
-            set name xh1_[expr {2 * $level + $column}]
-            set xh [dict get $geometry($below) x]
-            mos $name pfet {*}$header $xh $y_next top1 s1_en_n vdd ""
-
-            # drain and source pads joined up the column on met4, gates on met3
-            foreach end {d s} {
-                lassign [at $below,$end] px py
-                lassign [at $name,$end] qx qy
-                stack $px $py m3 m4
-                stack $qx $qy m3 m4
-                path m4 0.4 $px $py $qx $qy
-            }
-            lassign [at $below,g] gx gy
-            lassign [at $name,glow] - hy
-            path m3 0.4 $gx $gy $gx $hy
-            ring_bridge [expr {$xh + 0.3}] [expr {$y_next - $well_gap - 0.05}] [expr {$xh + 0.6}] [expr {$y_next + 0.05}]
-        }
-        set y_row $y_next
+    set entries {}
+    for {set unit 1} {$unit <= $header_units} {incr unit} {
+        lappend entries [list pfet xh1_$unit $header {top1 s1_en_n vdd}]
     }
+    lappend entries [list pfet xip1 {1 2 1} {s1_en_n en vdd}]
+    set height [row s1_top $x $y_head vdd $entries]
+    set y_row $y_head
     set head_top [expr {$y_row + $height}]
 
     return [list $cg2_right $head_top $x_rise $ybar $pad_a $ya $pad_b $yb]
@@ -835,7 +813,7 @@ proc stage2_block {x y} {
     set last $geometry(xin2)
     set x_head [expr {[dict get $last x] + [dict get $last width] + 3.0}]
     row shared $x_head $yrow vdd [list \
-        [list pfet xh2 {5 0.15 60} {top2 s2_en_n vdd}] \
+        [list pfet xh2 {15 0.15 20} {top2 s2_en_n vdd}] \
         [list pfet xip2 {0.42 8 1} {s2_en_n en vdd}]]
     set head $geometry(xip2)
     set x_rows [expr {[dict get $head x] + [dict get $head width] + 2.4}]
