@@ -78,6 +78,27 @@ the same bench took 16 s at tt. The fine step is now 200 ps for 50 ns, which was
 run, five copies of the extracted core, takes 4.7 GB and 71 s alone at tt (GNU time), so `make check` runs
 four tool runs at a time.
 
+With the bypass mode and long header fingers
+--------------------------------------------
+
+The figures above are of the core before the bypass mode. Drawn with the mode, its headers in 5 um fingers
+gave 1099 device lines in the flat extraction, and the whole `.ci/run` on commit 0ada0cf did not end within
+CI's two hours. With the headers in 20 and 15 um fingers (607 device lines), each bench was timed at tt on
+the working tree before commit 5cec658, under GNU time, six benches at a time on the 8-core machine
+(`signoff sim signoff/lna.toml BENCH --corner tt`; user seconds, children included, one run per bench unless
+the line says more):
+
+- sp 111 (1 nominal and 30 mismatch samples), noise 16, stability 15, bypass 15, mute 13, enable 38 (two
+  edges), function 151 (three runs), cascade 133, model 254 (with its staircase at 4 ps), mode 198, stages 1373 (1 nominal and 30
+  mismatch samples, five copies of the core each, 2.4 GB at most).
+- compression 276 with a 4 ps step limit and bypass_compression 331 with 3 ps. With 8 ps (commit 5cec658),
+  at all eight corners, eight runs at a time: compression 105 to 140 s, bypass_compression 112 to 147 s (user),
+  with the same P1dB at tt to 0.01 dB.
+- the CI's steps on a clean clone of commit 5cec658 with an empty HOME, alone on the machine
+  (`make build/layout/lna_core.gds`, `make check` with six tool runs at a time, then `make model`,
+  `make -j5 views`, `make test-views` and `make datasheet`): 2296 s of wall time and 9262 CPU seconds. In
+  `signoff run signoff/lna.toml` the spec group took 1155 s and the faults 796 s of wall time (its output).
+
 Layout checks
 =============
 

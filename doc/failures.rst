@@ -259,7 +259,8 @@ Floating nodes in power-down
 In bypass the replica strings, the loop amplifier's mirror and its output node had no DC path, and the bypass
 compression transient stopped with "timestep too small" at 15 ns, naming one of them. Small nfets now hold the
 strings' top, the mirror's supply and p3 at vss while en is low. The run still stopped at the same level edge
-with a 4 ps step limit while 3 ps and 5 ps ran, so the bench uses 3 ps.
+with a 4 ps step limit while 3 ps and 5 ps ran, so the bench used 3 ps. With the long header fingers
+(commit 5cec658) it uses 8 ps, which ran at all eight corners.
 
 Mute through the replica loop's hold-off
 ----------------------------------------
@@ -304,3 +305,26 @@ The schematic gave bypass S21 -4.38 dB at tt at 4.2 GHz, the extracted core -6.9
 -6.82 dB with a 1.6 um line (bypass tt). The schematic has no MIM bottom plates, and the extraction puts
 127 fF of CIN's on rfin and 144 fF of COUT's on rfout, besides 0.2 pF on the 625 um line and S1's narrower
 width. Bypass S11 moved from -9.76 to -6.74 dB for the same reason. Both rows stay in signoff/pending.
+
+Five edits of the extracted netlist at tt (commit 5cec658, doc/attempts/bypass_s11_*.rst) showed where the
+loss sits. Turning CIN or COUT over moves its bottom plate off the port but leaves it on M1's gate or M3's
+drain, which the 14.6 pF capacitor ties to the port at RF, and S11 moves by 0.06 dB at most. S1 at 14 um
+leaves S11 at -6.76 dB and takes S21 to -8.71 dB; S1 at 56 um gives S21 -5.73 dB and S11 -6.02 dB. Already
+at 0.7 GHz bypass S21 is -4.03 dB, so much of the loss is resistive: S1's channel and the powered-down
+amplifier's loading at both ports. The line was not varied in these edits. No fix within this
+topology was found; a series switch between rfin and CIN, or a bypass with series inductance that absorbs
+the port capacitance, would be a different design.
+
+Header fingers in the extracted netlist
+---------------------------------------
+signoff simulates the extracted core finger by finger, and the headers drawn in 5 um fingers (600 for the
+stage-1 header, 60 for stage 2's) gave 1099 device lines in the flat extraction. A stages deck, five copies of
+the core, then took 4.7 GB, and the whole `.ci/run` on commit 0ada0cf did not end within CI's two hours.
+The headers are DC switches, so they are drawn in long fingers now: 25 fingers of 20 um for each of the six
+stage-1 units, 20 of 15 um for stage 2 and one of 15 um for its copy. The extraction now has 607 device
+lines, a stages deck at tt takes 2.4 GB, and the rows at tt read as before (NF at 4.2 GHz
+4.7333 dB against 4.7329 dB in the CI run on commit 9fcf8a3, bypass S21 -6.78 dB; `signoff sim
+signoff/lna.toml BENCH --corner tt`, working tree before commit 5cec658).
+On the way, 25 um fingers in the old three rows of two shorted top1 to vdd in LVS, and so did a single row of
+two; the short was not traced. In the three rows, 10, 12.5 and 20 um fingers matched in LVS (20 um with met3
+spacing errors in DRC); one row of six 20 um units passes both and keeps the header's footprint.

@@ -8,10 +8,11 @@ simulates. The midpoint inductor is not drawn; lm_a and lm_b come out on met5 at
 
 .. image:: layout.png
 
-The core is 2.28e5 um2 (signoff run of signoff/lna_core.toml on the working tree after commit 9ad5fe1). Stage 1 stands as one column at the upper left, from the bottom: CIN
+The core is 2.29e5 um2 (`signoff run signoff/lna_core.toml` on commit 5cec658; 2.28e5 um2 with the
+headers in 5 um fingers, on the working tree after commit 9ad5fe1). Stage 1 stands as one column at the upper left, from the bottom: CIN
 (eight 30 um units, rfin on its bottom-plate bus to the left edge), M1 with XHOLD and stage 1's inverter
 nfet beside it, the damping resistor, M2, the four RD1 strips, a channel that carries top1, and the six
-supply headers XH1 in three rows of two with the inverter's pfet. RF1 stands beside M1 from the g1 bus to
+supply headers XH1 in one row with the inverter's pfet, each of 20 um fingers. RF1 stands beside M1 from the g1 bus to
 s1_out. Stage 2 is one row to its right with its arrays above it (CC, COUT and CF2, each with the plate that
 can take it toward the row), and rfout leaves on met5 at the right edge. The mute pull-down XMUTE sits
 between RS and M3, so that its drain joins the gate bus with the three resistor heads, and XH2 with stage
@@ -79,8 +80,8 @@ schematic line:
 Parasitics
 ----------
 
-The extraction carries 9.5 pF of wiring capacitance, of which about 3.8 pF is the MIM units' own
-top-to-bottom parasitic in parallel with each capacitor. Of the 2.4 pF that the bypass mode added, about
+The extraction carries 9.5 pF of wiring capacitance (9.2 pF with the headers in long fingers, commit
+5cec658), of which about 3.8 pF is the MIM units' own top-to-bottom parasitic in parallel with each capacitor. Of the 2.4 pF that the bypass mode added, about
 half sits on the headers (top1 alone has 0.68 pF, nearly all of it to vdd) and 0.21 pF on the line. At tt the
 amplifier around the extracted core reads S21 15.65 dB against 16.74 dB on the schematic (1.09 dB), 14.03
 against 15.87 dB at ss_hot and 16.03 against 16.70 dB at ff_cold, and S11 -7.66 against -12.71 dB at tt

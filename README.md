@@ -52,9 +52,12 @@ bench drives the pins in that order at 52 MHz with a 4 us wait (208 cycles), bec
 3 us after mute falls.
 
 Everything the bypass adds at rfin in high gain, S1's off capacitance with its wiring, is held to 30 fF,
-because S11 at ss_cold has that much margin. S1 is therefore 40 um wide (near 20 ohm), and the loss of the
-bypass at the top of the band comes mostly from S1 and from M1's gate and RF1, which stay on rfin. The bypass
-rows and their figures are in the results tables below and in doc/datasheet.md.
+because S11 at ss_cold had no more margin than that (finding R28). S1 is therefore 28 um wide, about 25 fF
+drawn. On the extracted core the bypass misses its S21 and S11 rows at every corner: S1's channel and the
+powered-down amplifier's loading at both ports (M1's gate and the MIM plates, which CIN and COUT tie to the
+ports) cost about 4 dB already at 0.7 GHz at tt, and both rows are recorded as out of reach
+(doc/failures.rst, "Bypass loss on the extracted core", and doc/attempts/bypass_*). The bypass rows and
+their figures are in the results tables below and in doc/datasheet.md.
 
 ## Results
 
@@ -87,54 +90,66 @@ corner, follows the extracted core's S21 at 2.4 GHz within 0.2 dB; its two-tone 
 <!-- results: made by doc/results.tcl from the sign-off runs; do not edit by hand -->
 ### signoff/lna.toml, every row of the specification, on the extracted core
 
-From `signoff run signoff/lna.toml` on commit e67e79e, 2026-12-24 06:39 UTC, verdict OPEN.
+From `signoff run signoff/lna.toml` on commit 5cec658, 2026-12-24 19:54 UTC, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21, least from 0.7 to 4.2 GHz, transistors | at least 12 | 10.86 | dB | ff_hot | 10.86 | 17.548 | missed |
-| S21, least from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at least 12 | 15.678 | dB | tt sample 10 | 15.678 | 16.127 | met |
-| noise figure, greatest from 0.7 to 4.2 GHz, 50 ohm source at 290 K, small-signal estimate from .noise, transistors | at most 4.5 | 6.4126 | dB | ff_hot | 3.7231 | 6.4126 | missed |
-| noise figure at 4.2 GHz less that at 2 GHz, small-signal estimate from .noise, transistors | at most 0.8 | 0.5942 | dB | tt | 0.5942 | 0.5942 | met |
-| S11, greatest from 0.7 to 4.2 GHz, transistors | at most -6 | -4.7473 | dB | ss_hot | -11.166 | -4.7473 | missed |
-| input 1 dB compression at 2.4 GHz, transient, transistors | at least -22 | -21.183 | dBm | ff_highrc_cold | -21.183 | -13.137 | met |
-| Rollett K, least from 10 MHz to 20 GHz, transistors | at least 1 | 6.816 |  | ss_cold | 6.816 | 14.823 | met |
-| \|delta\|, greatest from 10 MHz to 20 GHz, transistors | at most 1 | 0.99689 |  | ff_cold | 0.99249 | 0.99689 | met |
-| supply power after start-up, from a transient, transistors | at most 34 | 33.674 | mW | tt | 33.674 | 33.674 | met |
-| transient gain at 2.4 GHz after power-up, typical, transistors | at least 12 | 17.319 | dB | tt | 17.319 | 17.319 | met |
-| transient gain at 2.4 GHz after power-up, every corner, transistors | at least 12 | 12.522 | dB | ff_hot | 12.522 | 19.382 | met |
-| time from the end of the supply ramp until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.1465 | us | ss_cold ramp_us=1 | 0 | 6.1465 | met |
-| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.3566 |  | ss_cold | 1.3566 | 1.5444 | met |
-| Rollett K of the output stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.094 |  | ff_highrc_cold | 1.094 | 1.6246 | met |
-| cascade noise figure from chain correlation matrices against .noise, greatest difference at 2 and 4.2 GHz | at most 0.3 | 6.8e-05 | dB | ff_hot | 2.9e-05 | 6.8e-05 | met |
-| Verilog-A model's S21 at 2.4 GHz against the transistors, typical | at most 0.5 | 0.155 | dB | tt | 0.155 | 0.155 | met |
-| IIP3 at 2.4 GHz, two-tone on the Verilog-A model | at least -10 | -8.927 | dBm | tt | -8.927 | -8.927 | met (stretch) |
-| noise figure at 4.2 GHz, small-signal estimate from .noise, typical, transistors | at most 3.5 | 4.6565 | dB | tt | 4.6565 | 4.6565 | missed (stretch) |
-| noise figure at 4.2 GHz with the midpoint inductor shorted, less that as built, transistors | at least 0.1 | -0.0399 | dB | tt | -0.0399 | -0.0399 | missed |
-| midpoint inductor over the value of L = (C1 + C2)/(w^2 C1 C2) at 4 GHz, transistors | at least 0.95, at most 1.05 | 0.99988 |  | tt | 0.99988 | 0.99988 | met |
-| S11, greatest from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at most -6 | -7.4168 | dB | tt sample 23 | -8.9992 | -7.4168 | met |
-| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, fixed-seed mismatch run at ss_hot, transistors | at least 1 | 1.3682 |  | ss_hot sample 23 | 1.3682 | 1.3866 | met |
-| Verilog-A model's own S21 at 2.4 GHz, fitted at each corner to the extracted transistors | at least 12 | 12.729 | dB | ff_hot | 12.729 | 19.58 | met |
+| S21, least from 0.7 to 4.2 GHz, transistors | at least 12 | 10.46 | dB | ff_hot | 10.46 | 17.206 | missed |
+| S21, least from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at least 12 | 15.387 | dB | tt sample 18 | 15.387 | 15.828 | met |
+| noise figure, greatest from 0.7 to 4.2 GHz, 50 ohm source at 290 K, small-signal estimate from .noise, transistors | at most 4.5 | 6.5244 | dB | ff_hot | 3.782 | 6.5244 | missed |
+| noise figure at 4.2 GHz less that at 2 GHz, small-signal estimate from .noise, transistors | at most 0.8 | 0.6435 | dB | tt | 0.6435 | 0.6435 | met |
+| S11, greatest from 0.7 to 4.2 GHz, transistors | at most -6 | -4.4486 | dB | ss_hot | -10.663 | -4.4486 | missed |
+| input 1 dB compression at 2.4 GHz, transient, transistors | at least -22 | -20.913 | dBm | ff_highrc_cold | -20.913 | -13.061 | met |
+| Rollett K, least from 10 MHz to 20 GHz, transistors | at least 1 | 6.6895 |  | ss_cold | 6.6895 | 15.343 | met |
+| \|delta\|, greatest from 10 MHz to 20 GHz, transistors | at most 1 | 0.99685 |  | ff_cold | 0.99242 | 0.99685 | met |
+| supply power after start-up, from a transient, transistors | at most 34 | 33.491 | mW | tt | 33.491 | 33.491 | met |
+| transient gain at 2.4 GHz after power-up, typical, transistors | at least 12 | 17.356 | dB | tt | 17.356 | 17.356 | met |
+| transient gain at 2.4 GHz after power-up, every corner, transistors | at least 12 | 12.298 | dB | ff_hot | 12.298 | 19.22 | met |
+| time from the end of the supply ramp until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.5641 | us | ss_cold ramp_us=1 | 0 | 6.5641 | met |
+| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.3556 |  | ss_cold | 1.3556 | 1.5432 | met |
+| Rollett K of the output stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.0938 |  | ff_highrc_cold | 1.0938 | 1.6235 | met |
+| cascade noise figure from chain correlation matrices against .noise, greatest difference at 2 and 4.2 GHz | at most 0.3 | 0.005817 | dB | ff_hot | 4e-05 | 0.005817 | met |
+| Verilog-A model's S21 at 2.4 GHz against the transistors, typical | at most 0.5 | 0.1539 | dB | tt | 0.1539 | 0.1539 | met |
+| IIP3 at 2.4 GHz, two-tone on the Verilog-A model | at least -10 | -8.883 | dBm | tt | -8.883 | -8.883 | met (stretch) |
+| noise figure at 4.2 GHz, small-signal estimate from .noise, typical, transistors | at most 3.5 | 4.7333 | dB | tt | 4.7333 | 4.7333 | missed (stretch) |
+| noise figure at 4.2 GHz with the midpoint inductor shorted, less that as built, transistors | at least 0.1 | -0.0402 | dB | tt | -0.0402 | -0.0402 | missed |
+| midpoint inductor over the value of L = (C1 + C2)/(w^2 C1 C2) at 4 GHz, transistors | at least 0.95, at most 1.05 | 1.0083 |  | tt | 1.0083 | 1.0083 | met |
+| S11, greatest from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at most -6 | -7.329 | dB | tt sample 5 | -8.5043 | -7.329 | met |
+| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, fixed-seed mismatch run at ss_hot, transistors | at least 1 | 1.3709 |  | ss_hot sample 5 | 1.3709 | 1.385 | met |
+| Verilog-A model's own S21 at 2.4 GHz, fitted at each corner to the extracted transistors | at least 12 | 12.515 | dB | ff_hot | 12.515 | 19.418 | met |
+| S21 in bypass, least from 0.7 to 4.2 GHz, transistors | at least -4 | -7.7604 | dB | ss_lowrc_hot | -7.7604 | -5.8044 | missed |
+| S21 in bypass, least from 0.7 to 4.2 GHz, aim, transistors | at least -3 | -7.7604 | dB | ss_lowrc_hot | -7.7604 | -5.8044 | missed (stretch) |
+| S11 in bypass, greatest from 0.7 to 4.2 GHz, transistors | at most -8 | -6.5631 | dB | ss_cold | -6.7867 | -6.5631 | missed |
+| S11 in bypass, greatest from 0.7 to 4.2 GHz, aim, transistors | at most -10 | -6.5631 | dB | ss_cold | -6.7867 | -6.5631 | missed (stretch) |
+| input 1 dB compression in bypass at 2.4 GHz, transient, transistors | at least 0 | 9.834 | dBm | ss_hot | 9.834 | 12.188 | met |
+| supply current in bypass, from the mode-change transient after the amplifier has run, transistors | at most 0.1 | 0.03509 | mA | ff_hot | 5e-05 | 0.03509 | met |
+| S21 with mute asserted and the amplifier running, greatest from 0.7 to 4.2 GHz, transistors | at most -12 | -19.798 | dB | ss_hot | -24.411 | -19.798 | met |
+| time from the end of the en edge until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.8243 | us | ss_cold en_edge_ns=1 | 2.0898 | 6.8243 | met |
+| time from the request to bypass until the supply current stays below 0.1 mA, transistors | at most 1 | 0.8364 | us | ff_hot | 0.4284 | 0.8364 | met |
+| time from the request to high gain (or from reset) until the supply current stays within 2 % of its final value, greater of the two, transistors | at most 12 | 10.247 | us | ss_cold | 7.178 | 10.247 | met |
+| gain at 2.4 GHz at each mode's deadline against the same mode settled, greatest difference, transistors | at most 0.5 | 0.0377 | dB | ss_cold | 0.0023 | 0.0377 | met |
+| peak to peak at rfin with no tone, from reset through both changes, transistors | at most 100 | 63.942 | mV | ff_highrc_cold | 36.481 | 63.942 | met |
 
 ### signoff/lna_schematic.toml, figures that need the schematic's devices
 
-From `signoff run signoff/lna_schematic.toml` on commit e67e79e, 2026-12-24 06:42 UTC, verdict PASS.
+From `signoff run signoff/lna_schematic.toml` on commit 5cec658, 2026-12-24 20:08 UTC, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| least VDS - VDSAT of M1, M2 and M3 at the operating point, schematic | at least 0.1 | 0.1126 | V | ff_highrc_cold | 0.1126 | 0.25317 | met on the schematic |
-| M3's current over its replica's, 20 by design, schematic | at least 19.6, at most 20.4 | 19.745 |  | ff_highrc_cold | 19.745 | 20.199 | met on the schematic |
-| sigma over mean of M3's current over its replica's on the fixed-seed mismatch run at typical, schematic | at most 0.03 | 0.02234 |  | tt, sigma/mean of 30 samples | 0.02234 | 0.02234 | met on the schematic |
+| least VDS - VDSAT of M1, M2 and M3 at the operating point, schematic | at least 0.1 | 0.1135 | V | ff_highrc_cold | 0.1135 | 0.25455 | met on the schematic |
+| M3's current over its replica's, 20 by design, schematic | at least 19.6, at most 20.4 | 20.234 |  | ss_cold | 19.793 | 20.234 | met on the schematic |
+| sigma over mean of M3's current over its replica's on the fixed-seed mismatch run at typical, schematic | at most 0.03 | 0.0198 |  | tt, sigma/mean of 30 samples | 0.0198 | 0.0198 | met on the schematic |
 | shares of the noise budget against F - 1 from .noise, greatest difference at 2 and 4.2 GHz, schematic | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
-| phase of the midpoint current transfer at 4.2 GHz against 0.1 GHz, schematic | at least -45, at most 45 | -9.4754 | deg | ss_hot | -9.4754 | -4.7556 | met on the schematic |
-| phase margin of M3's replica loop, broken for AC at the replica's gate, schematic | at least 60 | 78.18 | deg | ss_cold | 78.18 | 96.74 | met on the schematic |
+| phase of the midpoint current transfer at 4.2 GHz against 0.1 GHz, schematic | at least -45, at most 45 | -9.519 | deg | ss_hot | -9.519 | -4.7692 | met on the schematic |
+| phase margin of M3's replica loop, broken for AC at the replica's gate, schematic | at least 60 | 68.95 | deg | ss_cold | 68.95 | 104.92 | met on the schematic |
 
 ### signoff/lna_core.toml, the drawn core alone: DRC, LVS and one row
 
-From `signoff run signoff/lna_core.toml` on commit e67e79e, 2026-12-24 06:41 UTC, verdict PASS.
+From `signoff run signoff/lna_core.toml` on commit 5cec658, 2026-12-24 20:07 UTC, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21 of the amplifier around the extracted core, least from 0.7 to 4.2 GHz | at least 12 | 14.43 | dB | ss_hot | 14.43 | 16.379 | met |
+| S21 of the amplifier around the extracted core, least from 0.7 to 4.2 GHz | at least 12 | 14.063 | dB | ss_hot | 14.063 | 16.048 | met |
 <!-- end of results -->
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
