@@ -12,8 +12,8 @@ XRL2 s2g vss vss sky130_fd_pr__res_high_po_0p69 l=10.3
 * 1:20 of M3, one 5 um finger per 20 fingers of M3, drawn as one device because the models
 * shift a lone finger 1.6 to 2.8 % against a multi-finger device at the slow and fast corners
 XM3R d3 g3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* 1:20 copy of stage 2's header, one of its 15 um fingers. Both strings hang from it, so its drop leaves the loop's
-* reference alone, as the header's drop leaves RD2's.
+* 1:20 copy of stage 2's header, one of its 15 um fingers. Both strings hang from it, so its drop
+* leaves the loop's reference alone, as the header's drop leaves RD2's.
 XH3 top3 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * 20 x RD2 (1.93 kohm), so d3 sits where M3's drain does
 XRR3_1 top3 rr3_1 sky130_fd_pr__res_generic_po w=2 l=15.6

@@ -212,9 +212,10 @@ and not kept.
      - pfet headers open RD1 (3000 um, 1.1 ohm) and RD2 (300 um, 11 ohm), and XHOLD holds M1's gate at vss.
        A 1000 um stage-2 header ended RD2 at AC ground through its own capacitance, so it is 300 um. On the
        extracted core the MIM bottom plates, M1's gate and RF1 still load the ports, and bypass S21 and S11
-       miss (doc/failures.rst). The bypass fault (S3's gate on byp) takes bypass S21 from -6.8 to -10.9 dB
-       at tt and names bypass_s21, but that row misses on the clean design too, so the fault is pending.
-       Its bypass S11 reads -8.53 dB, better than clean, so bypass_s11 could not catch it.
+       miss (doc/failures.rst). The bypass fault (S3's gate on byp) takes bypass S21 from -6.78 to
+       -10.78 dB at tt (patched copy of commit f56efa6) and names bypass_s21, but that row misses on the
+       clean design too, so the fault is pending. Its bypass S11 reads -8.61 dB and its bypass P1dB
+       11.8 dBm, both met, so neither row could catch it.
      - bypass at every corner (bypass_s21, bypass_s11); fault bypass_shunt_gate
    * - R28
      - Anything at rfin beyond about 30 fF loses S11 at ss_cold.

@@ -773,8 +773,7 @@ proc stage1_block {x y} {
     }
     lappend entries [list pfet xip1 {1 2 1} {s1_en_n en vdd}]
     set height [row s1_top $x $y_head vdd $entries]
-    set y_row $y_head
-    set head_top [expr {$y_row + $height}]
+    set head_top [expr {$y_head + $height}]
 
     return [list $cg2_right $head_top $x_rise $ybar $pad_a $ya $pad_b $yb]
 }
