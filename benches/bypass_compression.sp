@@ -24,7 +24,7 @@ Rload out 0 50
 .control
 save v(emf) v(out) v(level)
 * 8 ps, 52 points a cycle: at tt P1dB reads 10.941 dBm against 10.943 dBm with 3 ps, and all eight corners
-* run. On the earlier extraction of 1018 devices a 4 ps limit stopped at the 15 ns level edge.
+* run. With the headers drawn in 5 um fingers a 4 ps limit stopped at the 15 ns level edge.
 tran 2p 90n 0 8p
 let w = 2 * 3.14159265 * 2.4e9
 let out_sin = v(out) * sin(w * time)

@@ -89,15 +89,17 @@ the working tree before commit 5cec658, under GNU time, six benches at a time on
 the line says more):
 
 - sp 111 (1 nominal and 30 mismatch samples), noise 16, stability 15, bypass 15, mute 13, enable 38 (two
-  edges), function 151 (three runs), cascade 133, model 254 (with its staircase at 4 ps), mode 198, stages 1373 (1 nominal and 30
-  mismatch samples, five copies of the core each, 2.4 GB at most).
+  edges), function 151 (three runs), cascade 133, model 254 (with its staircase at 4 ps), mode 198, stages
+  1373 (1 nominal and 30 mismatch samples, five copies of the core each, 2.4 GB at most).
 - compression 276 with a 4 ps step limit and bypass_compression 331 with 3 ps. With 8 ps (commit 5cec658),
-  at all eight corners, eight runs at a time: compression 105 to 140 s, bypass_compression 112 to 147 s (user),
-  with the same P1dB at tt to 0.01 dB.
+  at all eight corners, eight runs at a time: compression 105 to 140 s, bypass_compression 112 to 147 s
+  (user), with the same P1dB at tt to 0.01 dB.
 - the CI's steps on a clean clone of commit 5cec658 with an empty HOME, alone on the machine
   (`make build/layout/lna_core.gds`, `make check` with six tool runs at a time, then `make model`,
   `make -j5 views`, `make test-views` and `make datasheet`): 2296 s of wall time and 9262 CPU seconds. In
   `signoff run signoff/lna.toml` the spec group took 1155 s and the faults 796 s of wall time (its output).
+  The whole `.ci/run` on a clean clone of commit a37481d, the same way, took 1608 s of wall time and 6369
+  CPU seconds (spec 804 s, faults 571 s).
 
 Layout checks
 =============

@@ -8,19 +8,19 @@ simulates. The midpoint inductor is not drawn; lm_a and lm_b come out on met5 at
 
 .. image:: layout.png
 
-The core is 2.29e5 um2 (`signoff run signoff/lna_core.toml` on commit 5cec658; 2.28e5 um2 with the
-headers in 5 um fingers, on the working tree after commit 9ad5fe1). Stage 1 stands as one column at the upper left, from the bottom: CIN
-(eight 30 um units, rfin on its bottom-plate bus to the left edge), M1 with XHOLD and stage 1's inverter
-nfet beside it, the damping resistor, M2, the four RD1 strips, a channel that carries top1, and the six
-supply headers XH1 in one row with the inverter's pfet, each of 20 um fingers. RF1 stands beside M1 from the g1 bus to
-s1_out. Stage 2 is one row to its right with its arrays above it (CC, COUT and CF2, each with the plate that
-can take it toward the row), and rfout leaves on met5 at the right edge. The mute pull-down XMUTE sits
-between RS and M3, so that its drain joins the gate bus with the three resistor heads, and XH2 with stage
-2's inverter stands in a pfet row just past RF2A, where a top2 track of the shared channel reaches RD2's
-foot. The RF nets run point to point on the upper metals. The bias core and the distribution fill the lower
-rows, behind a p+ substrate tie, with their nets on met4 tracks in channels under each row and met3 trunks at
-the left edge, and their new power-down devices sit at the ends of the rows of their own kind. s1_out and
-s2_in are labelled 7 um apart on the top edge, where the level above joins them.
+The core is 2.29e5 um2 (`signoff run signoff/lna_core.toml` on commit 5cec658; 2.28e5 um2 with the headers in
+5 um fingers, on the working tree after commit 9ad5fe1). Stage 1 stands as one column at the upper left, from
+the bottom: CIN (eight 30 um units, rfin on its bottom-plate bus to the left edge), M1 with XHOLD and stage
+1's inverter nfet beside it, the damping resistor, M2, the four RD1 strips, a channel that carries top1, and
+the six supply headers XH1 in one row with the inverter's pfet, each of 20 um fingers. RF1 stands beside M1
+from the g1 bus to s1_out. Stage 2 is one row to its right with its arrays above it (CC, COUT and CF2, each
+with the plate that can take it toward the row), and rfout leaves on met5 at the right edge. The mute
+pull-down XMUTE sits between RS and M3, so that its drain joins the gate bus with the three resistor heads,
+and XH2 with stage 2's inverter stands in a pfet row just past RF2A, where a top2 track of the shared channel
+reaches RD2's foot. The RF nets run point to point on the upper metals. The bias core and the distribution
+fill the lower rows, behind a p+ substrate tie, with their nets on met4 tracks in channels under each row and
+met3 trunks at the left edge, and their new power-down devices sit at the ends of the rows of their own kind.
+s1_out and s2_in are labelled 7 um apart on the top edge, where the level above joins them.
 
 The bypass takes the space that was left free. S1 stands at the left under the rfin wire, which runs along
 its drain strap and takes it through one via stack, so rfin gains no wire of its own, and RGS1 stands on
@@ -45,13 +45,13 @@ edge:
      - met4, left edge, on each net's lowest track
 
 Matching follows the schematic's units: M1, M2 and M3 are multi-finger devices of 5 um fingers with a dummy
-device at each end (gate, source and drain on vss, which LVS drops), M3's replica is one two-finger device beside
-M3 on the same gate pitch, the beta multiplier's pair and its eight K copies are interleaved unit by unit with
-dummies, and the 25 uA pfet units stand in one row with the outputs spread along it. Every device has its own
-guard ring on vss. The gate resistance of the RF devices is kept small by fingers of 5 um contacted at both
-ends; the C-only extraction does not see it, and the noise post adds its hand estimate. The planted fault
-replica_fingers draws M3's replica with three fingers, and lvs of lna_core catches it. Stage 1 has no replica
-to plant it on, because its DC-coupled loop sets its own current.
+device at each end (gate, source and drain on vss, which LVS drops), M3's replica is one two-finger device
+beside M3 on the same gate pitch, the beta multiplier's pair and its eight K copies are interleaved unit by
+unit with dummies, and the 25 uA pfet units stand in one row with the outputs spread along it. Every device
+has its own guard ring on vss. The gate resistance of the RF devices is kept small by fingers of 5 um
+contacted at both ends; the C-only extraction does not see it, and the noise post adds its hand estimate. The
+planted fault replica_fingers draws M3's replica with three fingers, and lvs of lna_core catches it. Stage 1
+has no replica to plant it on, because its DC-coupled loop sets its own current.
 
 Extraction of each device kind
 ------------------------------
@@ -80,17 +80,17 @@ schematic line:
 Parasitics
 ----------
 
-The extraction carries 9.5 pF of wiring capacitance (9.2 pF with the headers in long fingers, commit
-5cec658), of which about 3.8 pF is the MIM units' own top-to-bottom parasitic in parallel with each capacitor. Of the 2.4 pF that the bypass mode added, about
-half sits on the headers (top1 alone has 0.68 pF, nearly all of it to vdd) and 0.21 pF on the line. At tt the
-amplifier around the extracted core reads S21 15.65 dB against 16.74 dB on the schematic (1.09 dB), 14.03
-against 15.87 dB at ss_hot and 16.03 against 16.70 dB at ff_cold, and S11 -7.66 against -12.71 dB at tt
-(`signoff sim signoff/lna_core.toml sp`, with and without --schematic, on the working tree of 24 December
-2026). S11 loses more than S21 because every femtofarad on rfin and g1 counts at 4.2 GHz. On the drawing
-of commit 721dad4, removing the ground capacitance of the MIM bottom plates on rfin, rfout, s2_in and fbb
-from the extracted netlist would have given back 0.65 dB of S21 at tt, and all the other RF nets together
-at most 0.45 dB, most of it the generators' own drain and source metal. The first drawing, with the RF nets
-on the channels, lost 2.9 dB (doc/failures.rst).
+The extraction carries 9.5 pF of wiring capacitance (9.2 pF with the headers in long fingers, commit 5cec658),
+of which about 3.8 pF is the MIM units' own top-to-bottom parasitic in parallel with each capacitor. Of the
+2.4 pF that the bypass mode added with the headers in 5 um fingers, about half sits on the headers (top1 alone
+has 0.68 pF, nearly all of it to vdd) and 0.21 pF on the line. At tt the amplifier around the extracted core
+reads S21 15.65 dB against 16.74 dB on the schematic (1.09 dB), 14.03 against 15.87 dB at ss_hot and 16.03
+against 16.70 dB at ff_cold, and S11 -7.66 against -12.71 dB at tt (`signoff sim signoff/lna_core.toml sp`,
+with and without --schematic, on the working tree of 24 December 2026). S11 loses more than S21 because every
+femtofarad on rfin and g1 counts at 4.2 GHz. On the drawing of commit 721dad4, removing the ground capacitance
+of the MIM bottom plates on rfin, rfout, s2_in and fbb from the extracted netlist would have given back 0.65
+dB of S21 at tt, and all the other RF nets together at most 0.45 dB, most of it the generators' own drain and
+source metal. The first drawing, with the RF nets on the channels, lost 2.9 dB (doc/failures.rst).
 
 What S1 costs at rfin
 ---------------------
