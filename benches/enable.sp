@@ -16,13 +16,13 @@ Xdut in out vdd 0 en mute byp byp_n lna
 Rload out 0 50
 
 * control pins: bypass open, mute released, en rising after off_us over en_edge_ns
-Ven en_drive 0 pwl(0 0 {off_us * 1u} 0 {off_us * 1u + en_edge_ns * 1n} 1.8)
+Ven en_drive 0 pwl(0 0 {off_us * 1u} 0 {off_us * 1u + en_edge_ns * 1n} {vdd})
 Ren en_drive en 1k
 Vmute mute_drive 0 dc 0
 Rmute mute_drive mute 1k
 Vbyp byp_drive 0 dc 0
 Rbyp byp_drive byp 1k
-Vbyp_n byp_n_drive 0 pwl(0 0 {ramp_us * 1u} 1.8)
+Vbyp_n byp_n_drive 0 pwl(0 0 {ramp_us * 1u} {vdd})
 Rbyp_n byp_n_drive byp_n 1k
 Vrise rise_value 0 {off_us * 1u}
 Vedge edge_value 0 {off_us * 1u + en_edge_ns * 1n}

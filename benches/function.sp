@@ -20,14 +20,14 @@ Vramp ramp_value 0 {ramp_us}
 Vsettle settle_value 0 {settle_us}
 Xdut in out vdd 0 en mute byp byp_n lna
 
-* control pins in high gain, at 1.8 V levels that rise with the logic's own supply over the ramp
-Ven en_drive 0 pwl(0 0 {ramp_us * 1u} 1.8)
+* control pins in high gain, at vdd levels that rise with the logic's own supply over the ramp
+Ven en_drive 0 pwl(0 0 {ramp_us * 1u} {vdd})
 Ren en_drive en 1k
 Vmute mute_drive 0 dc 0
 Rmute mute_drive mute 1k
 Vbyp byp_drive 0 dc 0
 Rbyp byp_drive byp 1k
-Vbyp_n byp_n_drive 0 pwl(0 0 {ramp_us * 1u} 1.8)
+Vbyp_n byp_n_drive 0 pwl(0 0 {ramp_us * 1u} {vdd})
 Rbyp_n byp_n_drive byp_n 1k
 Rload out 0 50
 

@@ -9,13 +9,13 @@ V2 out 0 dc 0 ac 0 portnum 2 z0 50
 Xdut in out vdd 0 en mute byp byp_n lna
 
 * control pins: amplifier enabled, mute asserted, bypass open
-Ven en_drive 0 dc 1.8
+Ven en_drive 0 dc {vdd}
 Ren en_drive en 1k
-Vmute mute_drive 0 dc 1.8
+Vmute mute_drive 0 dc {vdd}
 Rmute mute_drive mute 1k
 Vbyp byp_drive 0 dc 0
 Rbyp byp_drive byp 1k
-Vbyp_n byp_n_drive 0 dc 1.8
+Vbyp_n byp_n_drive 0 dc {vdd}
 Rbyp_n byp_n_drive byp_n 1k
 
 .control
