@@ -24,7 +24,7 @@ corner_at = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 run_benches = signoff sim $(CONFIG) $(BENCHES) --corner $(1) || status=1; \
 	signoff sim $(SCHEMATIC) $(SCHEMATIC_BENCHES) --corner $(1) || status=1
 
-.PHONY: typ corners mismatch crossings test check layout model datasheet clean views test-views
+.PHONY: typ corners mismatch crossings test check layout flow model datasheet clean views test-views
 
 typ: $(LAYOUT_GDS)
 	@status=0; $(call run_benches,tt); exit $$status
@@ -75,6 +75,12 @@ $(LAYOUT_GDS): layout/lna_core.tcl
 
 layout: $(LAYOUT_GDS)
 	signoff run signoff/lna_core.toml
+
+# The mode control logic through the stock flow on sky130hd, into build/flow, and the picture of the
+# routed block drawn from its GDS
+flow:
+	tclsh flow/flow.tcl build/flow
+	$(PYTHON) doc/layout_png.py build/flow/results/sky130hd/lna_ctrl/base/6_final.gds doc/lna_ctrl.png 500
 
 # The model and its typical parameters: the model bench fits them to the extracted core's own runs at tt
 MODEL_SIM := build/signoff/lna.sim.model/spec/model

@@ -38,5 +38,5 @@ for layer, datatype, colour in layers:
 view.max_hier()
 view.zoom_fit()
 box = view.active_cellview().layout().top_cell().dbbox()
-width = 1000
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1000
 view.save_image(png, width, round(width * box.height() / box.width()) + 20)

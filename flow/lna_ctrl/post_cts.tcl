@@ -1,0 +1,6 @@
+# Repair against port delays that follow the tree
+set ::clock_tree_built 1
+source $::env(CTRL_SDC_FILE)
+repair_timing_helper
+detailed_placement
+check_placement -verbose
