@@ -35,31 +35,30 @@ ac lin 42 1e8 4.2e9
 let r_damp = @r.x1.xrdamp.rsky130_fd_pr__res_generic_po[resistance]
 let t_built = (i(vlm1) + (v(lm_a1) - v(lm_b1)) / r_damp) / v(x1.xs1.g1)
 let t_short = i(vlm3) / v(x3.xs1.g1)
-let alpha = t_built / t_built[0]
-let alpha_short = t_short / t_short[0]
+
+* meas would read the complex reference as its real part, so it is picked out by frequency
+let at_reference = abs(frequency - 1e8) lt 1e6
+if vecmax(at_reference) eq 0
+  echo "error: the sweep holds no point at 0.1 GHz"
+  quit 1
+end
+let reference = vecmax(at_reference * vector(length(frequency)))
+let alpha = t_built / t_built[reference]
+let alpha_short = t_short / t_short[reference]
 let alpha_mag = mag(alpha)
 let alpha_deg = 180 / 3.14159265 * cph(alpha)
 let alpha_short_mag = mag(alpha_short)
 let alpha_short_deg = 180 / 3.14159265 * cph(alpha_short)
-let a = alpha_mag[9]
-let b = alpha_deg[9]
-echo "alpha_1g = $&a"
-echo "alpha_1g_deg = $&b"
-let a = alpha_mag[23]
-let b = alpha_deg[23]
-echo "alpha_2g4 = $&a"
-echo "alpha_2g4_deg = $&b"
-let a = alpha_mag[30]
-let b = alpha_deg[30]
-echo "alpha_3g1 = $&a"
-echo "alpha_3g1_deg = $&b"
-let a = alpha_mag[41]
-let b = alpha_deg[41]
-echo "alpha_4g2 = $&a"
-echo "alpha_4g2_deg = $&b"
-let a = alpha_short_mag[41]
-let b = alpha_short_deg[41]
-echo "alpha_short_4g2 = $&a"
-echo "alpha_short_4g2_deg = $&b"
+
+meas ac alpha_1g find alpha_mag at=1e9
+meas ac alpha_1g_deg find alpha_deg at=1e9
+meas ac alpha_2g4 find alpha_mag at=2.4e9
+meas ac alpha_2g4_deg find alpha_deg at=2.4e9
+meas ac alpha_3g1 find alpha_mag at=3.1e9
+meas ac alpha_3g1_deg find alpha_deg at=3.1e9
+meas ac alpha_4g2 find alpha_mag at=4.2e9
+meas ac alpha_4g2_deg find alpha_deg at=4.2e9
+meas ac alpha_short_4g2 find alpha_short_mag at=4.2e9
+meas ac alpha_short_4g2_deg find alpha_short_deg at=4.2e9
 .endc
 .end

@@ -45,13 +45,24 @@ while i < 16
     noise v(drain) vsrc lin 12 2e9 4.2e9
     setplot previous
     let factor = 1 + inoise_spectrum * inoise_spectrum / (4 * 1.380649e-23 * 290 * rs)
-    if factor[0] lt best_2g
-      let const.best_2g = factor[0]
+
+    * meas does not take a noise plot, so the two points are picked out by frequency
+    let at_2g = abs(frequency - 2e9) lt 1e6
+    let at_4g2 = abs(frequency - 4.2e9) lt 1e6
+    if vecmax(at_2g) * vecmax(at_4g2) eq 0
+      echo "error: the noise sweep holds no point at 2 or 4.2 GHz"
+      quit 1
+    end
+    let factor_2g = vecmax(factor * at_2g)
+    let factor_4g2 = vecmax(factor * at_4g2)
+
+    if factor_2g lt best_2g
+      let const.best_2g = factor_2g
       let const.rs_2g = rs
       let const.ls_2g = ls
     end
-    if factor[11] lt best_4g2
-      let const.best_4g2 = factor[11]
+    if factor_4g2 lt best_4g2
+      let const.best_4g2 = factor_4g2
       let const.rs_4g2 = rs
       let const.ls_4g2 = ls
     end

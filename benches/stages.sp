@@ -88,18 +88,20 @@ wrs2p stage1_lm_short.s2p
 * small-signal view, 0.1 to 4.2 GHz in 0.1 GHz steps
 ac lin 42 1e8 4.2e9
 let w = 2 * 3.14159265 * frequency
-let c1 = imag(1 / v(lm_a4)) / w
-let c2 = imag(1 / v(lm_b5)) / w
-let c1_4g = c1[39]
-let c2_4g = c2[39]
+let c1 = imag(1 / v(lm_a4)) / w * 1e15
+let c2 = imag(1 / v(lm_b5)) / w * 1e15
+let c1_ff = 0
+let c2_ff = 0
+meas ac c1_ff find c1 at=4e9
+meas ac c2_ff find c2 at=4e9
+
+* series formula at 4 GHz
+let c1_4g = c1_ff * 1e-15
+let c2_4g = c2_ff * 1e-15
 let w0 = 2 * 3.14159265 * 4e9
 let lm_formula = (c1_4g + c2_4g) / (w0 * w0 * c1_4g * c2_4g)
-let c1_ff = c1_4g * 1e15
-let c2_ff = c2_4g * 1e15
 let lm_formula_nh = lm_formula * 1e9
 let lm_used_nh = @vlm[dc] * 1e9
-echo "c1_ff = $&c1_ff"
-echo "c2_ff = $&c2_ff"
 echo "lm_formula_nh = $&lm_formula_nh"
 echo "lm_used_nh = $&lm_used_nh"
 let lm_ratio = lm_used_nh / lm_formula_nh
