@@ -10,8 +10,8 @@ Stage-1 transconductance short of its budget
 --------------------------------------------
 M1 was first drawn as 40 fingers of 5 um (200 um) at 6 mA, from a planned gm1 of 75 mS. The kit's nfet_01v8 at
 l = 0.15 um and 30 uA/um sits at a VGS of about 0.88 V with gm/Id near 9, so gm1 came out at 55 mS, the match
-needed a higher load and A1 fell to 1.85 (stage-1 harness, tt). M1 is now 80 fingers (400 um) at 6.7 mA, which
-gives 80 mS, with four 5 um replica units at 1:20.
+needed a higher load and A1 fell to 1.85 (stage-1 harness, tt). At commit c03df04 M1 was 80 fingers (400 um) at
+6.7 mA, which gave 80 mS, with four 5 um replica units at 1:20.
 
 Noise figure above its limit
 ----------------------------
@@ -37,11 +37,11 @@ Each stage potentially unstable at 10 MHz
 -----------------------------------------
 With 2 to 5 pF feedback DC blocks, Rollett K of each stage alone was 0.2 to 0.3 at 10 MHz at every corner
 (stage harnesses), because below the corner of RF and CF the feedback is gone while gm stays, and the input
-behind CIN is nearly lossless. Stage 2 now has CF2 = 30 pF with RF2 split in two halves around it, which keeps
-its bottom plate off both the gate and the drain. Stage 1 feeds its gate from a node held at AC ground by a
-40 pF MIM, through a 200 ohm resistor to the junction of RF1 and CF1, so that RF1 and that resistor load the gate
-wherever CF1 no longer ties the junction to s1_out. K of stage 1 alone is now 1.004 to 1.095 over the corners
-and K of stage 2 alone 1.43 at tt (stages).
+behind CIN is nearly lossless. At commit 2a9ab2b stage 2 had CF2 = 30 pF with RF2 split in two halves around it,
+which keeps its bottom plate off both the gate and the drain. Stage 1 fed its gate from a node held at AC ground
+by a 40 pF MIM, through a 200 ohm resistor to the junction of RF1 and CF1, so that RF1 and that resistor loaded
+the gate wherever CF1 no longer tied the junction to s1_out. K of stage 1 alone was then 1.004 to 1.095 over the
+corners and K of stage 2 alone 1.43 at tt (stages).
 
 Undamped midpoint inductor turns the feedback regenerative
 ----------------------------------------------------------
@@ -54,37 +54,38 @@ Three attempts looked for a midpoint where LM lowers the noise figure. With 150 
 and 33 ohm it was 0.35 dB worse and S11 lost 2 dB. In the whole amplifier, with M2 at 40 fingers, every damping
 from 3 to 500 ohm made it worse, by 0.12 dB at 3 ohm and 1.9 dB at 50 ohm. The cause is the formula itself in
 this stage: M2's source sits near 1/gm2, so the current transfer at 4 GHz comes out near -C2/C1, an inversion
-rather than a peak. The damping is now 1.5 ohm, which costs 0.06 dB (noise tt), and the project's row
-lm_benefit stays unmet in signoff/pending.
+rather than a peak. At commit 2a9ab2b the damping was 1.5 ohm, which cost 0.06 dB (noise tt), and the project's
+row lm_benefit stayed unmet in signoff/pending.
 
 Bias core stuck or starved at the slow cold corner
 --------------------------------------------------
 The first start-up pulled the pfet gate line to vn, and at ss_cold the transient sat at 11 uA of core current
 while .op reported a running state; the start-up device now pulls to vss. After that fix the core still fell to
 35 uA at ss_cold, because the pfet diode and the nfet pair did not fit in 1.62 V when slow and cold, and DIBL at
-l = 0.15 um pulled gm Rs down. The core pair is now 2 um long with K = 8, on res_high_po, and stage 1 keeps
-4.9 mA at ss_cold (bias harness).
+l = 0.15 um pulled gm Rs down. The core pair is now 2 um long with K = 8, on res_high_po. When this note was
+written stage 1 kept 4.9 mA at ss_cold (bias harness).
 
 Supply current spread over the mismatch samples
 -----------------------------------------------
 The first bias spread the supply current from 13.7 to 22.3 mA and S21 over 3.5 dB across the 30 samples at tt
-(sp tt). The core pair's offset against about 0.1 V across its source resistor made most of it. With the longer
-pair and K = 8 the spread is 0.9 mA, and S21 spans 13.2 to 13.7 dB (sp tt); the 1:20 replicas at M1's length
-now set the floor.
+(sp tt). The core pair's offset against about 0.1 V across its source resistor made most of it. At commit
+2a9ab2b, with the longer pair and K = 8, the spread was 0.9 mA, and S21 spanned 13.2 to 13.7 dB (sp tt); the
+1:20 replicas at M1's length then set the floor.
 
 Slow start-up at the slow corners
 ---------------------------------
 Start-up after the 1 us ramp took 10.3 to 10.5 us at ss_hot and ss_cold, against 10 us. The bias core settled
 in 1.3 us; the tail came from the stage-1 gate feed (10.9 kohm, then 5.9 kohm, into 40 pF of CB1 plus the
 feedback capacitors), from the bias divider that supplies that charge, and from stage 2's 10 kohm gate feed
-working into CF2 multiplied by the stage's gain. The feeds are now 1 kohm and 3 kohm and the divider 7.2 kohm,
-which gives 5.2 us at ss_hot and 5.0 us at ss_cold (function).
+working into CF2 multiplied by the stage's gain. At commit 2a9ab2b the feeds were 1 kohm and 3 kohm and the
+divider 7.2 kohm, which gave 5.2 us at ss_hot and 5.0 us at ss_cold (function).
 
 Input match at the slow corners
 -------------------------------
-S11 is -6.14 dB at tt but -4.41 dB at ss_hot and -5.14 dB at ss_cold (sp), because res_generic_po reads 23 %
-high there, which raises RF1 and Rin, and the slow devices lower gm1. Closing the corners is the next stage of
-work; the row stays in signoff/pending. Stage 1 alone holds K at 1.004 at ss_hot (stages), with no margin.
+At commit 2a9ab2b S11 was -6.14 dB at tt but -4.41 dB at ss_hot and -5.14 dB at ss_cold (sp), because
+res_generic_po reads 23 % high there, which raises RF1 and Rin, and the slow devices lower gm1. Closing the
+corners was the next stage of work; the row stayed in signoff/pending. Stage 1 alone held K at 1.004 at ss_hot
+(stages), with no margin.
 
 Floating node in the stages bench
 ---------------------------------
@@ -204,9 +205,9 @@ but its extraction carried 12.8 pF of wiring, and S21 at tt fell to 11.81 dB aga
 schematic (lna_core sp, extracted and --schematic). Removing the coupling capacitance from the extracted
 netlist recovered 1 dB, and removing all ground capacitance but the MIM bottom plates 2.1 dB. The core is now
 drawn with the RF nets point to point: stage 1 stands as one column (CIN, M1, the damping resistor, M2, RD1),
-stage 2's arrays sit against M3, and only the bias and supply nets use the channels. The extraction carries
-7.1 pF, of which 3.8 pF is the MIM units' own top-to-bottom parasitic, and S21 at tt is 0.95 dB below the
-schematic (16.04 against 16.99 dB, commit 721dad4). Removing the MIM bottom plates' ground capacitance from
+stage 2's arrays sit against M3, and only the bias and supply nets use the channels. At commit 721dad4 the
+extraction carried 7.1 pF, of which 3.8 pF was the MIM units' own top-to-bottom parasitic, and S21 at tt was
+0.95 dB below the schematic (16.04 against 16.99 dB). Removing the MIM bottom plates' ground capacitance from
 that netlist would be worth 0.65 dB more, and every other RF net together at most 0.45 dB.
 
 The schematics first carried wire-load estimates, but LVS refuses them as ideal elements, so the drawn blocks
@@ -216,8 +217,8 @@ Input match at ss_cold on the extracted core
 --------------------------------------------
 With RF1 at 235 ohm, S11 at ss_cold read -5.85 dB on the extracted core against -6.09 dB on the schematic with
 its estimates. RF1 at 228 ohm gave -6.10 dB and 223 ohm -6.27 dB, for 0.05 and 0.08 dB of NF at tt and 0.1 and
-0.2 dB of S21 at ff_hot (sp and noise, extracted, scratch copies). 223 ohm is kept, so S11 misses at ss_hot
-alone.
+0.2 dB of S21 at ff_hot (sp and noise, extracted, scratch copies). 223 ohm was kept, so when this note was
+written S11 missed at ss_hot alone.
 
 Stage-alone noise runs without a DC path
 ----------------------------------------
@@ -226,7 +227,7 @@ that capacitor and CC with no DC path. Every operating point of those runs fell 
 fit's residual reached 1.5e-4 of F at ss_lowrc_hot, so the fit refused the data there, and the agreement
 elsewhere was only 0.012 dB (cascade, every corner, first cut of the bench). Each source now has a noiseless
 1 Gohm resistor to ground, and the bench fails when its log shows a singular matrix, failed stepping or a
-transient operating point. The fit residuals are near 1e-11 and the greatest error is 7e-5 dB.
+transient operating point. At commit b5b8de8 the fit residuals were near 1e-11 and the greatest error 7e-5 dB.
 
 Model row that could not see the stage-2 fault
 ----------------------------------------------
