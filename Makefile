@@ -39,7 +39,7 @@ endif
 
 mismatch: $(LAYOUT_GDS)
 	@status=0; signoff sim $(CONFIG) sp --corner tt --samples 30 || status=1; \
-	signoff sim $(CONFIG) stages --corner ss_hot --samples 30 || status=1; exit $$status
+	signoff sim $(CONFIG) stage1 --corner ss_hot --samples 30 || status=1; exit $$status
 
 # The crossings of the ranges alone; CI runs them with the other corners
 crossings: $(LAYOUT_GDS)
