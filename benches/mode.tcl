@@ -9,15 +9,14 @@ proc fail {message} {
     exit 1
 }
 
-# Logic timing at 52 MHz, and a request reaches the outputs after two synchroniser stages and the
-# output register. The start-up wait is 4 us (208 cycles): with mute released after it, stage 2 takes
-# about 3 us more to settle, because M3's gate recharges CF2 through its 3 kohm feed with the stage's
-# gain, and high gain is due 12 us after the request.
+# Logic timing: 52 MHz with a 4 us start-up wait (208 cycles). With mute released after it, stage 2
+# takes about 3 us more to settle, because M3's gate recharges CF2 through its 3 kohm feed with the
+# stage's gain, and high gain is due 12 us after the request.
 set cycle [expr {1.0 / 52e6}]
+set clock_phase [expr {0.25 * $cycle}]
 set settle 208
-set sync 3
 set edge 0.2e-9
-set logic_high 1.8
+set vdd $env(SIGNOFF_VDD)
 
 # Schedule: supply ramp with the logic in reset (bypass, muted), reset released, gain_step raised
 # (to bypass) and lowered (to high gain)
@@ -41,42 +40,32 @@ set window_length [expr {$measured_cycles * $tone_period}]
 set fine_step 200e-12
 set fine_span 50e-9
 
-# Each event is {time pin level}
+# Output edges of lna_ctrl, each {time pin level}. The third rising clock edge after reset is released
+# or gain_step changes is the first that acts: two synchroniser stages, then the registered outputs.
+proc first_edge {event} {
+    global cycle clock_phase
+    set edges [expr {ceil(($event - $clock_phase) / $cycle)}]
+    expr {$clock_phase + ($edges + 2) * $cycle}
+}
+
 proc sequence_to_high_gain {start} {
     global cycle settle
     list [list $start en 1] \
-        [list [expr {$start + $settle * $cycle}] byp 0] \
-        [list [expr {$start + $settle * $cycle}] byp_n 1] \
-        [list [expr {$start + ($settle + 1) * $cycle}] mute 0]
+        [list [expr {$start + ($settle + 1) * $cycle}] byp 0] \
+        [list [expr {$start + ($settle + 2) * $cycle}] mute 0]
 }
 
 proc sequence_to_bypass {start} {
     global cycle
     list [list $start mute 1] \
         [list [expr {$start + $cycle}] byp 1] \
-        [list [expr {$start + $cycle}] byp_n 0] \
         [list [expr {$start + 2 * $cycle}] en 0]
 }
 
 set events [concat \
-    [sequence_to_high_gain $t_reset] \
-    [sequence_to_bypass [expr {$t_bypass + $sync * $cycle}]] \
-    [sequence_to_high_gain [expr {$t_high + $sync * $cycle}]]]
-
-# PWL of one pin: the reset level rises with the logic's supply over the ramp, then each edge
-proc pin_pwl {pin reset_level} {
-    global events edge logic_high ramp
-    set points [list 0 0]
-    if {$reset_level} { lappend points $ramp $logic_high }
-    set level $reset_level
-    foreach event [lsort -real -index 0 $events] {
-        lassign $event time name new
-        if {$name ne $pin || $new == $level} continue
-        lappend points $time [expr {$level * $logic_high}] [expr {$time + $edge}] [expr {$new * $logic_high}]
-        set level $new
-    }
-    return $points
-}
+    [sequence_to_high_gain [first_edge $t_reset]] \
+    [sequence_to_bypass [first_edge $t_bypass]] \
+    [sequence_to_high_gain [first_edge $t_high]]]
 
 # Measured windows: {name start}, each preceded by the lead-in
 set windows [list \
@@ -147,22 +136,61 @@ proc quiet_spans {} {
     return $spans
 }
 
+# The kit's buf_2 from its standard-cell netlist: the logic's output stage, on the amplifier's supply
+proc output_buffer {} {
+    global env
+    set library [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set channel [open $library]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.subckt sky130_fd_sc_hd__buf_2 (?:.*\n)*?\.ends} $text subckt]} {
+        error "no sky130_fd_sc_hd__buf_2 in $library"
+    }
+    return $subckt
+}
+
 proc deck {} {
-    global ramp logic_high t_reset t_bypass t_high t_end windows window_length tone
-    set lines [list "LNA mode changes driven in the logic's order, tone only in windows" \
-        {*}[ngspice::core_includes false] "" \
+    global ramp vdd edge cycle clock_phase settle t_reset t_bypass t_high t_end windows window_length tone events
+    set lines [list "LNA mode changes sequenced by lna_ctrl in co-simulation, tone only in windows" \
+        {*}[ngspice::core_includes false] [output_buffer] "" \
         "Vdd vdd 0 pwl(0 0 [format %.6e $ramp] {vdd})" \
         [source_line Vtone "emf 0" [tone_pwl]] \
         "Rsrc emf in 50" \
-        "Xdut in out vdd 0 en mute byp byp_n lna" \
-        "Rload out 0 50" "" "* control pins, each through 1 kohm"]
-    foreach {pin reset_level} {en 0 mute 1 byp 1 byp_n 0} {
-        lappend lines [source_line V$pin "${pin}_drive 0" [pin_pwl $pin $reset_level]] "R$pin ${pin}_drive $pin 1k"
+        "Vamplifier vdd vdd_amplifier 0" \
+        "Xdut in out vdd_amplifier 0 en mute byp byp_n lna" \
+        "Rload out 0 50" "" \
+        "* reset held low over the supply ramp, and the gain-step request" \
+        [source_line Vrst_n "rst_n_drive 0" [list 0 0 $t_reset 0 [expr {$t_reset + $edge}] $vdd]] \
+        [source_line Vgain_step "gain_step_drive 0" [list 0 0 $t_bypass 0 [expr {$t_bypass + $edge}] $vdd \
+            $t_high $vdd [expr {$t_high + $edge}] 0]] \
+        "ainputs \[rst_n_drive gain_step_drive\] \[rst_n gain_step\] input_bridge" \
+        [format ".model input_bridge adc_bridge in_low=%.4g in_high=%.4g" [expr {0.5 * $vdd}] [expr {0.5 * $vdd}]] \
+        "" "* clock" \
+        "aclock clock_control clk clock" "Vclock_control clock_control 0 0" \
+        [format ".model clock d_osc cntl_array=\[-1 1\] freq_array=\[%.6e %.6e\] duty_cycle=0.5 init_phase=%.4g rise_delay=%.3e fall_delay=%.3e" \
+            [expr {1.0 / $cycle}] [expr {1.0 / $cycle}] [expr {360.0 * $clock_phase / $cycle}] $edge $edge] ""]
+
+    # settle, most significant bit first
+    set settle_bits {}
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
+        set level [expr {($settle >> $bit) & 1 ? "high" : "low"}]
+        lappend lines "asettle$bit settle$bit tie_$level"
+        lappend settle_bits settle$bit
+    }
+    lappend lines ".model tie_high d_pullup" ".model tie_low d_pulldown" "" \
+        "actrl \[clk rst_n gain_step $settle_bits\] \[en_logic mute_logic byp_logic byp_n_logic ready\] lna_ctrl" \
+        ".model lna_ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"lna_ctrl.vvp\"\]" \
+        "aoutputs \[en_logic mute_logic byp_logic byp_n_logic\] \[en_cell mute_cell byp_cell byp_n_cell\] output_bridge" \
+        [format ".model output_bridge dac_bridge out_low=0 out_high=%.4g t_rise=%.3e t_fall=%.3e" $vdd $edge $edge] \
+        "" "* output buffers, each through 1 kohm of route to its pin"
+    foreach pin {en mute byp byp_n} {
+        lappend lines "X${pin}_buffer ${pin}_cell 0 0 vdd vdd ${pin}_out sky130_fd_sc_hd__buf_2" "R$pin ${pin}_out $pin 1k"
     }
     lappend lines "" "* breakpoints only: a fine step after each control edge" \
         [source_line Vmarker "marker 0" [marker_pwl]] "Rmarker marker 0 1k" "" \
-        ".control" "save v(emf) v(in) v(out) i(vdd)" "tran 20n [format %.6e $t_end] 0 20n" \
-        "let idd = -i(vdd)" "let w = 2 * 3.14159265 * [format %.6e $tone]"
+        ".control" "save v(emf) v(in) v(out) i(vamplifier) v(en) v(mute) v(byp) v(byp_n)" \
+        "tran 20n [format %.6e $t_end] 0 20n" \
+        "let idd = i(vamplifier)" "let w = 2 * 3.14159265 * [format %.6e $tone]"
 
     # gain in each window
     foreach window $windows {
@@ -207,12 +235,38 @@ proc deck {} {
             "echo \"figure rfin_pp_${index}_mv = \$&pp_$index\""
         incr index
     }
-    lappend lines "let points = length(time)" "echo \"figure points = \$&points\"" ".endc" ".end"
+    # control edges at the pins, against the schedule that placed the fine steps
+    set half [expr {$vdd / 2.0}]
+    set count [dict create]
+    set index 0
+    foreach event [lsort -real -index 0 $events] {
+        lassign $event time pin level
+        set direction [expr {$level ? "rise" : "fall"}]
+        dict incr count $pin.$direction
+        lappend lines [format "meas tran edge_%d when v(%s)=%.4g %s=%d from=%.6e" \
+            $index $pin $half $direction [dict get $count $pin.$direction] $t_reset] \
+            "echo \"figure edge_${index}_s = \$&edge_$index\""
+        incr index
+    }
+
+    # bypass closed around an unmuted amplifier, and neither path on
+    lappend lines \
+        [format "let unmuted_bypass = (v(byp) gt %.4g) and (v(mute) lt %.4g)" $half $half] \
+        [format "let open_path = (v(byp) lt %.4g) and (v(en) lt %.4g)" $half $half] \
+        [format "meas tran unmuted_bypass_s integ unmuted_bypass from=%.6e to=%.6e" $t_reset $t_end] \
+        [format "meas tran open_path_s integ open_path from=%.6e to=%.6e" $t_reset $t_end] \
+        "echo \"figure unmuted_bypass_s = \$&unmuted_bypass_s\"" \
+        "echo \"figure open_path_s = \$&open_path_s\"" \
+        "wrdata mode_controls.txt v(en) v(mute) v(byp) idd v(in)" \
+        "let points = length(time)" "echo \"figure points = \$&points\"" ".endc" ".end"
     join $lines \n
 }
 
 if {[catch {ngspice::environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}} message]} { fail $message }
 set folder $env(SIGNOFF_DIR)
+if {[catch {exec iverilog -g2012 -o [file join $folder lna_ctrl.vvp] [file join $root rtl lna_ctrl.sv]} message]} {
+    fail "iverilog: $message"
+}
 set channel [open [file join $folder mode.sp] w]
 puts $channel [deck]
 close $channel
@@ -239,6 +293,22 @@ for {set index 0} {$index < $spans} {incr index} {
     lappend pp [dict get $figures rfin_pp_${index}_mv]
 }
 
+# pins against the schedule
+set edge_errors {}
+set index 0
+foreach event [lsort -real -index 0 $events] {
+    if {![dict exists $figures edge_${index}_s]} { fail "no edge_${index}_s in mode.log" }
+    lappend edge_errors [expr {abs([dict get $figures edge_${index}_s] - [lindex $event 0])}]
+    incr index
+}
+set edge_error [tcl::mathfunc::max {*}$edge_errors]
+if {$edge_error > 0.25 * $cycle} {
+    fail [format "a control edge lies %.1f ns from its place in the schedule" [expr {$edge_error * 1e9}]]
+}
+foreach name {unmuted_bypass_s open_path_s} {
+    if {![dict exists $figures $name]} { fail "no $name in mode.log" }
+}
+
 # each deadline's gain against the same mode settled
 set errors [list \
     [expr {abs([dict get $figures gain_high_gain_reset_db] - [dict get $figures gain_high_gain_before_db])}] \
@@ -253,4 +323,7 @@ puts [format "high_gain_reset_us = %.3f" [dict get $figures high_gain_reset_us]]
 puts [format "high_gain_change_us = %.3f" [dict get $figures high_gain_change_us]]
 puts [format "high_gain_us = %.3f" [expr {max([dict get $figures high_gain_reset_us], [dict get $figures high_gain_change_us])}]]
 puts [format "rfin_pp_mv = %.3f" [tcl::mathfunc::max {*}$pp]]
+puts [format "control_edge_error_ns = %.3f" [expr {$edge_error * 1e9}]]
+puts [format "unmuted_bypass_ns = %.3f" [expr {[dict get $figures unmuted_bypass_s] * 1e9}]]
+puts [format "open_path_ns = %.3f" [expr {[dict get $figures open_path_s] * 1e9}]]
 puts stderr [format "ngspice took %.1f s for %d points" $seconds [expr {int([dict get $figures points])}]]
