@@ -101,6 +101,20 @@ the line says more):
   The whole `.ci/run` on a clean clone of commit a37481d, the same way, took 1608 s of wall time and 6369
   CPU seconds (spec 804 s, faults 571 s).
 
+With the control logic
+----------------------
+
+The mode bench co-simulates lna_ctrl (Icarus through d_cosim, clock at 52 MHz in the digital domain) with
+the extracted core. ngspice took 53 to 75 s of wall time a corner for 17,686 to 17,818 points, three corners at
+a time beside other runs (`signoff sim signoff/lna.toml mode --corner CORNER`, working tree before commit
+b609818); at tt alone the whole bench took 69 CPU seconds. The source-driven bench before it took 198 CPU
+seconds at tt.
+
+The logic bench (`ctrl`, Icarus, 18 cases at two clocks) takes a few seconds. The flow bench runs the stock
+OpenROAD flow on two cores and reads the routed block: 77 s user and 9 s system in 69 s of wall time under
+GNU time (`tclsh flow/flow.tcl`, working tree before commit 7bf842c). The stage-1 mismatch samples moved from
+the five-copy stages deck (24 CPU s and 2.4 GB a run at ss_hot) to a one-copy deck (10 CPU s and 0.47 GB).
+
 Layout checks
 =============
 

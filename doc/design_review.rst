@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification for faults that a worked case can show (findings R1 to R10), a
 second reading added three cases (C1 to C3), a review of the first design added R11 to R17 and a review of the
 revised plan R18 to R22. C4 was found while the cascade check was built, and a review of the drawn design and of
-the plan for the bypass mode added R23 to R32. The table gives each failing case, its severity, the fix or the reason for none, and
+the plan for the bypass mode added R23 to R32. A review of the bypass as built added R33 to R41, of which R34,
+R39 and R40 are mended here with the control logic. The table gives each failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Figures of signoff/lna.toml are from the extracted core and the rest from the
 schematic, on commit 84b061e or later; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt`, "op" the
 bench of that name in signoff/lna_schematic.toml, and "scratch copy" a copy of the project changed for one run
@@ -213,10 +214,9 @@ and not kept.
        A 1000 um stage-2 header ended RD2 at AC ground through its own capacitance, so it is 300 um. On the
        extracted core the MIM bottom plates, M1's gate and RF1 still load the ports, and bypass S21 and S11
        miss (doc/failures.rst). The bypass fault (S3's gate on byp) takes bypass S21 from -6.78 to
-       -10.78 dB at tt (patched copy of commit f56efa6) and names bypass_s21, but that row misses on the
-       clean design too, so the fault is pending. Its bypass S11 reads -8.61 dB and its bypass P1dB
-       11.8 dBm, both met, so neither row could catch it.
-     - bypass at every corner (bypass_s21, bypass_s11); fault bypass_shunt_gate
+       -10.78 dB at tt (patched copy of commit f56efa6). bypass_s21 misses on the clean design too, and the
+       fault's bypass S11 (-8.61 dB) and P1dB (11.8 dBm) are both met, so it names the floor row of R34.
+     - bypass at every corner (bypass_s21, bypass_s11, bypass_s21_floor); fault bypass_shunt_gate
    * - R28
      - Anything at rfin beyond about 30 fF loses S11 at ss_cold.
      - serious
@@ -231,13 +231,17 @@ and not kept.
        first planned, the gate still sat at 0.6 V a cycle later and the loop oscillated with 406 mV peak to
        peak at rfin (mode, schematic, tt). With mute at the gate, rfin moves by at most 60 mV peak to peak
        with no tone through reset and both changes, and muted S21 reads -16.7 dB or less.
-     - mode at every corner (mode_change_rfin); mute at every corner (mute_s21)
+     - mode at every corner (mode_change_rfin, with lna_ctrl co-simulated); mute at every corner
+       (mute_s21); ctrl (ctrl_failures) and its fault ctrl_mute_early, which releases mute a cycle before the
+       bypass opens (96 failed checks on a patched copy)
    * - R30
      - A mode bench under a continuous tone would take 37 CPU minutes a corner.
      - medium
      - benches/mode.tcl runs the waits at a 20 ns step with no tone, holds a 200 ps step for 50 ns after each
        control edge, and puts the 2.4 GHz tone in five windows of 24 cycles (before each change and at each
-       deadline). Its CPU time is in doc/cpu_time.rst.
+       deadline). With lna_ctrl co-simulated at 52 MHz it takes 53 to 75 s of ngspice a corner for about
+       17,800 points, three corners at a time (working tree before commit b609818). Its CPU time is in
+       doc/cpu_time.rst.
      - doc/cpu_time.rst
    * - R31
      - The power row has 0.33 mW of room at tt.
@@ -248,9 +252,41 @@ and not kept.
    * - R32
      - Before the logic's reset its outputs can come up as high gain with the bypass closed.
      - medium
-     - The mode bench ramps the supply with the pins in the reset state (bypass, muted), the logic's supply
-       rising with the analog one, and then runs the sequence to high gain.
-     - mode at every corner
+     - lna_ctrl resets asynchronously to the bypass state with mute (en low, mute and byp high) and runs the
+       sequence to high gain once reset is released through its two-flop synchroniser. The mode bench holds
+       rst_n low while the supply ramps, and the logic's outputs reach the pins through the kit's buf_2 on
+       vdd, so they rise with the supply. The logic bench checks from time 0 that no output is unknown.
+     - mode at every corner (high_gain_reset_us within mode_change_high_gain); ctrl (reset cases)
+   * - R34
+     - The bypass fault (S3's gate on byp) cannot be judged while bypass_s21 misses on the clean design, and
+       its bypass S11 and P1dB read better than clean.
+     - medium
+     - The project row bypass_s21_floor holds bypass S21 at -8.5 dB, below the worst clean figure with the
+       controls at vdd (-8.14 dB, ss_lowrc_hot), and the fault names it. A patched copy reads -10.70 to
+       -11.41 dB over the eight corners (bypass with --samples 0 at each corner, working tree before commit
+       0b3cb5f).
+     - fault bypass_shunt_gate (bypass_s21_floor)
+   * - R39
+     - Every bench held en, mute and byp at 1.8 V, also at the 1.62 V corners, giving S1 and S2 more gate
+       drive than logic on that supply can.
+     - serious
+     - Every bench drives the control pins at {vdd}: benches/high_gain.inc and bypass.inc, the function,
+       enable and mute decks, and the mode bench, whose logic outputs swing to vdd through buf_2. With the
+       real levels bypass S21 reads -8.14 dB worst (ss_lowrc_hot) and bypass S11 -6.52 dB worst
+       (ff_highrc_cold), and every other mode row is met at every corner (signoff sim at each corner,
+       working tree before commit 5e16686 and, for mode, before b609818).
+     - bypass, bypass_compression, mute, enable, function and mode at every corner
+   * - R40
+     - s11, nf and s21 are out of reach as whole rows, so a corner where they are met can regress with CI
+       green.
+     - serious
+     - Guard rows hold each at its met corners with the same limit: s21_met_corners (seven corners),
+       nf_met_corners (the four cold ones), s11_met_corners (six) and s11_ss_cold, which is in
+       signoff/pending at -5.89 dB. The fault interstage_estimate_tenfold (the interstage wiring estimate
+       typed as 300 fF) loses S11 at tt (-5.67 dB), ff_hot (-5.26 dB) and ff_highrc_cold (-5.28 dB), where
+       s11 itself cannot fail, and names s11_met_corners (sp with --samples 0 on a patched copy, working tree
+       before commit 0b3cb5f).
+     - spec check of signoff/lna.toml; fault interstage_estimate_tenfold (s11_met_corners)
    * - C1
      - The damping that stage 1 needs stops LM from resonating, and no row notices.
      - serious

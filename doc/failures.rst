@@ -329,3 +329,16 @@ signoff/lna.toml BENCH --corner tt`, working tree before commit 5cec658).
 On the way, 25 um fingers in the old three rows of two shorted top1 to vdd in LVS, and so did a single row of
 two; the short was not traced. In the three rows, 10, 12.5 and 20 um fingers matched in LVS (20 um with met3
 spacing errors in DRC); one row of six 20 um units passes both and keeps the header's footprint.
+
+Clock edges counted twice in the co-simulation
+----------------------------------------------
+The first mode bench with lna_ctrl co-simulated fed the clock, rst_n and gain_step into the logic through
+ngspice's adc_bridge with in_low at 0.3 vdd and in_high at 0.7 vdd. Between the two the bridge gives an
+unknown level, and Verilog takes both 0 to X and X to 1 as rising edges, so the logic saw two clock edges
+for each real one. The start-up wait came out at half its length, mute fell on the same edge as the bypass
+opened, and one request was missed: mute stayed low through the bypass, and rfin swung 319 mV peak to peak
+(mode tt, working tree before commit b609818). The inputs now cross a single threshold at vdd/2, and a
+bench on the logic alone gave each edge where lna_ctrl's cycle count puts it. The clock also moved into the
+digital domain (d_osc), because an analog pulse source set four breakpoints a cycle and took the run from
+about 18,000 to 80,000 points. The mode bench now checks each control edge at the pins against the
+schedule that places its fine steps, and fails when one lies more than a quarter cycle away.
