@@ -8,9 +8,35 @@ namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable generator doc/datasheet.tcl
 
-    # The locked limits give the model's rows the figures model.s21_error_db and model.iip3_dbm,
-    # so a row whose figure comes from one of these benches simulates the Verilog-A model.
-    variable model_benches {model}
+    # Benches whose figures come from something other than the amplifier's netlists. The locked limits
+    # give the model's rows the figures model.s21_error_db and model.iip3_dbm, so the model bench
+    # simulates the Verilog-A model. The logic's benches simulate lna_ctrl's RTL and read its routed block.
+    variable bench_sources {
+        model model
+        ctrl RTL
+        flow {routed logic}
+    }
+
+    # The logic's benches see no corner, and signoff runs them at tt alone
+    variable logic_corner tt
+
+    # lna_ctrl's RTL and its reference clock range in MHz
+    variable control_rtl rtl/lna_ctrl.sv
+    variable clock_range {19.2 52}
+
+    # The logic's figures, each {bench name unit meaning}, in the order of their table
+    variable logic_figures {
+        ctrl ctrl_failures {} {failed checks against the testbench's reference and forbidden states}
+        ctrl ctrl_cases {} {cases run, at both clocks together}
+        flow ctrl_setup_slack_ns ns {worst setup slack at 52 MHz, slow Liberty corner with max RC}
+        flow ctrl_hold_slack_ns ns {worst hold slack, fast Liberty corner with min RC}
+        flow ctrl_violations {} {DRC, antenna and routing violations together}
+        flow ctrl_drc_violations {} {detailed router's DRC violations}
+        flow ctrl_antenna_violations {} {antenna violations}
+        flow ctrl_routing_violations {} {nets of two or more pins with no wire}
+        flow ctrl_area_um2 um^2 {die area}
+        flow ctrl_cells {} {cells with a signal output, so fill, decap, tap and diode cells are left out}
+    }
 
     variable configs {
         lna signoff/lna.toml
@@ -207,12 +233,13 @@ proc datasheet::agree {what ours theirs tolerance} {
 
 # Rows
 
-# Where a row's figure comes from: model (a bench that simulates the Verilog-A model), schematic or
-# extracted. netlists are the values.csv netlist entries of the row, empty while it is not measured.
+# Where a row's figure comes from: model, RTL or routed logic for the benches named above, else
+# schematic or extracted. netlists are the values.csv netlist entries of the row, empty while it is not
+# measured.
 proc datasheet::row_source {figure netlists layout} {
-    variable model_benches
+    variable bench_sources
     set bench [lindex [split $figure .] 0]
-    if {$bench in $model_benches} { return model }
+    if {[dict exists $bench_sources $bench]} { return [dict get $bench_sources $bench] }
     if {"schematic" in $netlists || !$layout} { return schematic }
     return extracted
 }
@@ -233,8 +260,10 @@ proc datasheet::best_figure {spec row} {
     return $least
 }
 
-proc datasheet::status_text {status} {
+# out_of_reach is 1 for a row that its configuration records as out of reach
+proc datasheet::status_text {status {out_of_reach 0}} {
     set text [string map {"missed" "unmet" " on the schematic" ""} $status]
+    if {$out_of_reach && [string match missed* $status]} { append text ", out of reach" }
     return $text
 }
 
@@ -265,6 +294,7 @@ proc datasheet::joined_rows {config table values} {
         dict set row figure [dict get $spec figure]
         dict set row source [row_source [dict get $spec figure] [lsort -unique $netlists] [dict get $config layout]]
         dict set row best [best_figure $spec $row]
+        dict set row out_of_reach [dict exists $spec out_of_reach]
         dict set row config [dict get $config name]
         lappend rows $row
     }
@@ -400,7 +430,8 @@ proc datasheet::pin_table {path cell meanings} {
     join $lines \n
 }
 
-# Modes: each control pin's level as the mode's own testbench drives it
+# Modes: each control pin's level as the mode's own testbench drives it. The pins swing to the
+# supply, so a fixed voltage is not a logic level.
 
 proc datasheet::mode_table {modes} {
     variable root
@@ -409,18 +440,151 @@ proc datasheet::mode_table {modes} {
     foreach {mode deck operation} $modes {
         set levels {}
         foreach pin $pins {
-            set volts [deck_setting [file join $root $deck] "^\\s*V$pin\\s+\\S+\\s+\\S+\\s+dc\\s+(\\S+)"]
-            if {$volts eq "0"} {
-                lappend levels 0
-            } elseif {$volts eq "1.8"} {
-                lappend levels 1
-            } else {
-                error "$deck drives $pin at $volts V, which is not a logic level"
+            set level [deck_setting [file join $root $deck] "^\\s*V$pin\\s+\\S+\\s+\\S+\\s+dc\\s+(\\S+)"]
+            switch -- $level {
+                0 { lappend levels 0 }
+                "{vdd}" { lappend levels vdd }
+                default { error "$deck drives $pin at $level, which is neither 0 nor {vdd}" }
             }
         }
         lappend lines "| $mode | [join $levels { | }] | $operation |"
     }
     join $lines \n
+}
+
+# Control logic: lna_ctrl's ports and parameters from its RTL, their meaning from here
+
+# Ports of a module's ANSI header as {name direction range}, the range empty for a single bit. Any line of
+# the header that is not a parameter, a port or bare punctuation fails, so a new port style is not missed.
+proc datasheet::rtl_header {path module} {
+    set ports {}
+    set parameters [dict create]
+    set inside 0
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set text [string trim [regsub {//.*$} $line {}]]
+        if {!$inside} {
+            if {[regexp "^module\\s+$module\\M" $text]} { set inside 1 }
+            continue
+        }
+        if {[regexp {^\);$} $text]} { return [list $ports $parameters] }
+        set port {^(input|output|inout)\s+(?:logic\s+|wire\s+|reg\s+)?(\[[^\]]+\]\s*)?(\w+)\s*,?$}
+        if {[regexp $port $text -> direction range name]} {
+            lappend ports [list $name $direction [string trim $range]]
+        } elseif {[regexp {^parameter\s+(?:[\w ]+\s+)?(\w+)\s*=\s*([^,]+?)\s*,?$} $text -> name value]} {
+            dict set parameters $name $value
+        } elseif {![regexp {^(#\s*\(|\)\s*\(|\(|\))?$} $text]} {
+            error "$path:$number: '$line' is not read as a port of $module"
+        }
+    }
+    if {$inside} { error "$path: the header of $module does not end" }
+    error "$path has no module $module"
+}
+
+proc datasheet::rtl_parameter {path module name} {
+    set parameters [lindex [rtl_header $path $module] 1]
+    if {![dict exists $parameters $name]} { error "$path: $module has no parameter $name" }
+    set value [dict get $parameters $name]
+    if {![string is integer -strict $value]} { error "$path: $name is '$value', not a number" }
+    return $value
+}
+
+proc datasheet::rtl_pin_table {path module meanings} {
+    variable root
+    set ports [lindex [rtl_header [file join $root $path] $module] 0]
+    if {![llength $ports]} { error "$path: $module has no ports" }
+    set lines [list "| Pin | Direction | Meaning |" "|---|---|---|"]
+    set names {}
+    foreach port $ports {
+        lassign $port name direction range
+        lappend names $name
+        if {![dict exists $meanings $name]} { error "$path: port $name of $module has no meaning in the datasheet" }
+        lappend lines "| $name$range | $direction | [dict get $meanings $name] |"
+    }
+    foreach name [dict keys $meanings] {
+        if {$name ni $names} { error "$path: $module has no port $name, which the datasheet describes" }
+    }
+    join $lines \n
+}
+
+# mode_controls.txt: ngspice wrdata of v(en) v(mute) v(byp) idd v(in), each vector after a time column
+# of its own. Returns {time en mute byp idd} points.
+proc datasheet::read_controls {path} {
+    set text [string trim [read_text $path]]
+    if {$text eq ""} { error "$path holds no points" }
+    set points {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 10} { error "$path:$number: [llength $fields] columns, not 10" }
+        foreach field $fields {
+            if {![string is double -strict $field]} { error "$path:$number: '$field' is not a number" }
+        }
+        set time [lindex $fields 0]
+        foreach column {2 4 6 8} {
+            if {[lindex $fields $column] != $time} { error "$path:$number: the time columns differ" }
+        }
+        lappend points [list $time {*}[lmap column {1 3 5 7} { lindex $fields $column }]]
+    }
+    return $points
+}
+
+# Edges of a PWL source's points as {time rise|fall}, each at the start of its ramp
+proc datasheet::pwl_edges {points} {
+    set edges {}
+    set last {}
+    foreach {time value} $points {
+        if {$last ne "" && $value != [lindex $last 1]} {
+            lappend edges [list [lindex $last 0] [expr {$value > [lindex $last 1] ? "rise" : "fall"}]]
+        }
+        set last [list $time $value]
+    }
+    return $edges
+}
+
+# The mode run's own deck: the logic's supply level, clock and settle, and the times at which rst_n and
+# gain_step change, as {time rise|fall} edges
+proc datasheet::read_mode_deck {path} {
+    set lines {}
+    foreach line [split [read_text $path] \n] {
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set deck [dict create]
+    set bits [dict create]
+    foreach line $lines {
+        if {[regexp {^\.model\s+output_bridge\s+dac_bridge\s.*\mout_high=(\S+)} $line -> vdd]} {
+            dict set deck vdd $vdd
+        } elseif {[regexp {^\.model\s+clock\s+d_osc\s.*\mfreq_array=\[\s*(\S+)\s+(\S+)\s*\]} $line -> low high]} {
+            if {$low != $high} { error "$path: the clock runs at $low and $high Hz" }
+            dict set deck clock_hz $low
+        } elseif {[regexp {^asettle(\d+)\s+\S+\s+tie_(high|low)\s*$} $line -> bit level]} {
+            dict set bits $bit [expr {$level eq "high"}]
+        } elseif {[regexp {^V(rst_n|gain_step)\s+\S+\s+\S+\s+pwl\((.*)\)\s*$} $line -> name points]} {
+            dict set deck $name [pwl_edges [regexp -all -inline {\S+} $points]]
+        }
+    }
+    foreach key {vdd clock_hz rst_n gain_step} {
+        if {![dict exists $deck $key]} { error "$path: no $key found" }
+    }
+    set settle 0
+    for {set bit 0} {$bit < 10} {incr bit} {
+        if {![dict exists $bits $bit]} { error "$path: settle bit $bit is not tied" }
+        incr settle [expr {[dict get $bits $bit] << $bit}]
+    }
+    dict set deck settle $settle
+    if {[lmap edge [dict get $deck rst_n] { lindex $edge 1 }] ne "rise"} {
+        error "$path: rst_n is not released exactly once"
+    }
+    if {[lmap edge [dict get $deck gain_step] { lindex $edge 1 }] ne "rise fall"} {
+        error "$path: gain_step does not rise once and then fall once"
+    }
+    return $deck
 }
 
 # Plots
@@ -509,6 +673,80 @@ proc datasheet::draw_plots {work corners config source} {
         $corners bypass {1:2 1:3} "$source, bypass bench"
 }
 
+# Timing diagram of the mode run: en, mute and byp stacked over the supply current, for the change to
+# bypass in ns from gain_step rising and for the change to high gain in us from gain_step falling
+proc datasheet::draw_controls {work folder source} {
+    set deck [read_mode_deck [file join $folder mode.sp]]
+    set path [file join $folder mode_controls.txt]
+    set points [read_controls $path]
+    set vdd [dict get $deck vdd]
+    set cycle [expr {1.0 / [dict get $deck clock_hz]}]
+    lassign [dict get $deck gain_step] rise fall
+    set first [lindex $points 0 0]
+    set last [lindex $points end 0]
+    set to_bypass [lindex $rise 0]
+    set to_high_gain [lindex $fall 0]
+
+    # The run must reach the bypass opening and mute's release: up to three cycles of synchroniser and
+    # output register, then settle + 2
+    if {$last < $to_high_gain + ([dict get $deck settle] + 5) * $cycle} {
+        error "$path ends before the bypass opens on the way to high gain"
+    }
+
+    # Windows, each {name origin from to scale}
+    set windows [list \
+        bypass $to_bypass -50e-9 750e-9 1e9 \
+        high_gain $to_high_gain -0.5e-6 [expr {$last - $to_high_gain}] 1e6]
+    foreach {name origin from to scale} $windows {
+        if {$first > $origin + $from || $last < $origin + $to} { error "$path does not cover the change to $name" }
+        # one point either side of the window as well, so that the traces reach its edges
+        set first_index [lsearch -bisect -real -index 0 $points [expr {$origin + $from}]]
+        set last_index [lsearch -bisect -real -index 0 $points [expr {$origin + $to}]]
+        set last_index [expr {min([llength $points] - 1, $last_index + 1)}]
+        set lines {}
+        foreach point [lrange $points $first_index $last_index] {
+            lassign $point time en mute byp idd
+            lappend lines [format "%.6g %.4f %.4f %.4f %.5g" [expr {($time - $origin) * $scale}] \
+                [expr {$en / $vdd + 3.0}] [expr {$mute / $vdd + 1.5}] [expr {$byp / $vdd}] [expr {$idd * 1e3}]]
+        }
+        write_text [file join $work controls_$name.dat] "[join $lines \n]\n"
+    }
+
+    set png [file join $work datasheet_controls.png]
+    set panels {
+        bypass {to bypass} {time from gain_step rising (ns)} {-50:750} 0.08 0.47
+        high_gain {to high gain} {time from gain_step falling (us)} {-0.5:*} 0.58 0.97
+    }
+    set script [list \
+        "set terminal pngcairo size 900,520 noenhanced font 'sans,9'" \
+        "set output '$png'" \
+        "set multiplot title 'lna_ctrl RTL driving the extracted core, co-simulated'" \
+        "set label 1 'generated by $datasheet::generator from $source' at screen 0.99,0.02 right font ',7' textcolor rgb 'gray40'" \
+        "set grid"]
+    foreach {name title xlabel xrange left right} $panels {
+        set data [file join $work controls_$name.dat]
+        lappend script \
+            "set lmargin at screen $left" "set rmargin at screen $right" \
+            "set tmargin at screen 0.88" "set bmargin at screen 0.52" \
+            "set title '$title'" "set xrange \[$xrange\]" "set format x ''" "unset xlabel" \
+            "set yrange \[-0.3:4.5\]" "set ytics ('byp' 0.5, 'mute' 2.0, 'en' 3.5)" "unset ylabel" \
+            "set arrow 1 from 0, graph 0 to 0, graph 1 nohead dashtype 2 linecolor rgb 'gray40'" \
+            "plot '$data' using 1:2 with lines linetype 1 linewidth 1.5 notitle,\
+'' using 1:3 with lines linetype 2 linewidth 1.5 notitle,\
+'' using 1:4 with lines linetype 3 linewidth 1.5 notitle" \
+            "set tmargin at screen 0.50" "set bmargin at screen 0.12" \
+            "unset title" "set format x '% g'" "set xlabel '$xlabel'" \
+            "set yrange \[*:*\]" "set ytics auto" "set ylabel 'supply current (mA)'" \
+            "plot '$data' using 1:5 with lines linetype 4 linewidth 1.5 notitle" \
+            "unset arrow 1"
+    }
+    lappend script "unset multiplot"
+    set gp [file join $work controls.gp]
+    write_text $gp "[join $script \n]\n"
+    if {[catch {exec gnuplot $gp 2>@1} message]} { error "gnuplot $gp: $message" }
+    if {![file exists $png] || [file size $png] == 0} { error "gnuplot wrote no $png" }
+}
+
 # The document
 
 proc datasheet::shown_path {path} {
@@ -528,8 +766,8 @@ proc datasheet::row_table {rows} {
         set best [dict get $row best]
         if {$worst eq ""} { set worst "not measured" }
         lappend lines "| [escape [dict get $row about]] | [dict get $row limit] | $worst | [dict get $row where] |\
-$best | [dict get $row unit] | [status_text [dict get $row status]] | [dict get $row source] |\
-[dict get $row config], [lindex [split [dict get $row figure] .] 0] |"
+$best | [dict get $row unit] | [status_text [dict get $row status] [dict get $row out_of_reach]] |\
+[dict get $row source] | [dict get $row config], [lindex [split [dict get $row figure] .] 0] |"
     }
     join $lines \n
 }
@@ -603,6 +841,10 @@ proc datasheet::model_section {runs rows} {
 [status_text [dict get $row status]] |"
     }
     set text "The Verilog-A model is judged by these rows of the table above:\n\n[join $lines \n]"
+    if {[lsearch -exact [lmap row $rows { dict get $row figure }] model.bypass_model_error_db] >= 0} {
+        append text "\n\nThe model also has the bypass state. Its bypass row compares the model's S21 in bypass at\
+2.4 GHz with the extracted core's at the same corner."
+    }
     if {![file isdirectory $folder]} {
         append text "\n\nThe run holds no model bench at tt, so the model's own S21 is not measured yet."
         return $text
@@ -617,6 +859,118 @@ proc datasheet::model_section {runs rows} {
     if {[llength $lines] == 2} { error "$folder: the model bench printed no figures" }
     append text "\n\nThe model bench printed these figures at tt:\n\n[join $lines \n]"
     return $text
+}
+
+# A time in seconds as microseconds, to 10 ns
+proc datasheet::microseconds {seconds} {
+    format %g [expr {round($seconds * 1e8) / 100.0}]
+}
+
+proc datasheet::logic_table {runs} {
+    variable logic_figures
+    variable logic_corner
+    variable bench_sources
+    set lines [list "| Figure | Value | Unit | Meaning | Source | Run |" "|---|---|---|---|---|---|"]
+    set printed [dict create]
+    foreach {bench name unit meaning} $logic_figures {
+        set path [file join $runs lna spec $bench $logic_corner command.log]
+        if {![dict exists $printed $bench]} { dict set printed $bench [read_figures $path] }
+        set value [figure [dict get $printed $bench] $name $path]
+        lappend lines "| $name | $value | $unit | $meaning | [dict get $bench_sources $bench] | lna, $bench |"
+    }
+    join $lines \n
+}
+
+proc datasheet::control_section {runs} {
+    variable control_rtl
+    variable clock_range
+    variable root
+    set folder [file join $runs lna spec mode tt]
+    set deck [read_mode_deck [file join $folder mode.sp]]
+    set points [read_controls [file join $folder mode_controls.txt]]
+    set unmute [rtl_parameter [file join $root $control_rtl] lna_ctrl UNMUTE_CYCLES]
+    set settle [dict get $deck settle]
+    set clock_mhz [expr {[dict get $deck clock_hz] / 1e6}]
+    set wait_us [expr {$settle / $clock_mhz}]
+    set slow_settle [expr {int(ceil($wait_us * [lindex $clock_range 0] - 1e-9))}]
+    lassign [dict get $deck gain_step] rise fall
+
+    set meanings [dict create \
+        clk "reference clock, [lindex $clock_range 0] to [lindex $clock_range 1] MHz" \
+        rst_n "asynchronous reset, active low and released on the clock. Hold it low while the supply ramps." \
+        gain_step "1 requests bypass and 0 high gain, asynchronous" \
+        settle "start-up wait in clock cycles, from en rising to the bypass opening" \
+        en "to lna's en, 1 runs the amplifier" \
+        mute "to lna's mute, 1 silences stage 2" \
+        byp "to lna's byp, 1 closes the bypass" \
+        byp_n "to lna's byp_n, the complement of byp" \
+        ready "1 once the requested mode is reached, 0 while a change is under way"]
+
+    return "## Control logic
+
+lna_ctrl ($control_rtl) sets the mode. It takes the receiver's gain-step request, which may change at any\
+time, and drives en, mute, byp and byp_n in an order that never closes the bypass around an unmuted amplifier and\
+never leaves the signal path open. It is synthesised on sky130hd through the stock OpenROAD flow. Every output\
+comes straight from a flip-flop, so the pins do not glitch.
+
+[rtl_pin_table $control_rtl lna_ctrl $meanings]
+
+### Changing mode
+
+A change to bypass takes three clock cycles. mute rises first, which silences stage 2. On the next cycle byp\
+rises and byp_n falls, which closes the bypass, and on the cycle after that en falls and ready rises.
+
+A change to high gain starts with en rising while mute and byp are still high, so the amplifier starts up muted\
+with the bypass closed. settle + 1 cycles later byp falls and byp_n rises, and mute falls on the next cycle.\
+ready rises UNMUTE_CYCLES + 1 = [expr {$unmute + 1}] cycles after mute falls. Note that ready does not wait for\
+the amplifier. Stage 2 goes on settling for some microseconds after mute is released (timing diagram below),\
+and the row mode_change_high_gain judges the whole change.
+
+Reset (rst_n low) puts the outputs into the muted bypass state at once: en, byp_n and ready low, mute and byp\
+high. Once rst_n is released, the logic runs the sequence to high gain whatever gain_step is, and only then\
+follows gain_step.
+
+gain_step and the release of rst_n each pass through two flip-flops, so the first output edge comes two to\
+three clock cycles after gain_step changes. gain_step is read as a level, and only while ready is high. A change\
+during a sequence is acted on when the sequence ends, and a pulse that is gone by then is ignored.
+
+### Clock and start-up wait
+
+The reference clock may run from [lindex $clock_range 0] to [lindex $clock_range 1] MHz. settle counts clock\
+cycles, so it must be set for the clock in use. The mode bench's settle = $settle gives [format %g $wait_us] us\
+at [format %g $clock_mhz] MHz, and the same wait needs settle = $slow_settle at [lindex $clock_range 0] MHz.
+
+### Timing diagram
+
+!\[lna_ctrl driving the extracted core\](datasheet_controls.png)
+
+The diagram comes from the mode bench's run at tt in [shown_path [file join $runs lna]]. lna_ctrl's RTL runs in\
+Icarus, co-simulated with the extracted core through ngspice's d_cosim, and each output drives its pin through\
+one of the kit's buf_2 cells and 1 kohm. The clock runs at [format %g $clock_mhz] MHz with settle = $settle.\
+rst_n is released at [microseconds [lindex [dict get $deck rst_n] 0 0]] us, gain_step rises at\
+[microseconds [lindex $rise 0]] us and falls at [microseconds [lindex $fall 0]] us, and the run ends at\
+[microseconds [lindex $points end 0]] us. The left panels show the change to bypass and the right panels the\
+change to high gain, each timed from its gain_step edge (dashed). On the right, byp and mute fall one cycle\
+apart, which the scale does not resolve. The sequence after reset is the same as the change to high gain. The\
+rows mode_change_bypass and mode_change_high_gain judge the time that each change takes.
+
+### Verification and the routed block
+
+The logic's figures come from two benches of signoff/lna.toml that no process, supply or temperature corner\
+bears on, so signoff runs each of them once, at tt. The ctrl bench simulates the RTL in Icarus against its\
+self-checking testbench, every case at [lindex $clock_range 0] and [lindex $clock_range 1] MHz, so its source is\
+RTL. The flow bench runs the stock OpenROAD flow and reads the routed block, so its source is routed logic. The\
+rows that judge these figures give the timing corners.
+
+[logic_table $runs]
+
+The amplifier's power row and supply currents count lna's own supply alone, so the logic's power is in\
+neither.
+
+!\[routed lna_ctrl\](lna_ctrl.png)
+
+The picture of the routed block is drawn by `make flow` from the GDS of its own flow run in build/flow\
+(doc/layout_png.py), not from the sign-off run."
 }
 
 proc datasheet::document {runs corners lna rows data records commit values} {
@@ -697,16 +1051,16 @@ The amplifier, lna, with the inductor and the interstage join in place:
 
     lappend sections "## Modes
 
-The control logic sets one of two modes. Every row of the specification is judged in high gain, except the rows of\
+The control logic sets one of two modes. Every row of the amplifier is judged in high gain, except the rows of\
 the bypass, bypass_compression, mute, enable and mode benches, which the Run column names.
 
 [mode_table $modes]
 
-The logic inputs take 0 and 1.8 V levels, and every testbench drives them through 1 kohm. The logic changes\
-mode in an order that never lets the closed bypass join rfin and rfout around a running stage 2. To bypass,\
-mute rises first, byp and byp_n follow a cycle later and en falls a cycle after that. To high gain, en rises\
-first, the bypass opens once the amplifier has had its start-up wait and mute falls a cycle later. The mode\
-bench drives this order, and its rows judge the time each change takes and the kick at rfin."
+The control pins swing from 0 to vdd, and every testbench drives them through 1 kohm. The mode bench drives them\
+from lna_ctrl itself, in the order that the next section gives, and its rows judge the time each change takes\
+and the kick at rfin."
+
+    lappend sections [control_section $runs]
 
     lappend sections "## Operating conditions
 
@@ -726,8 +1080,9 @@ time of each report is that of its report.json file.
 The rows of signoff/lna.toml are judged on the C-only extraction of lna_core, with the midpoint inductor and the\
 interstage estimate of circuits/lna.spice around it, so their source is extracted. The rows of\
 signoff/lna_schematic.toml need the schematic's devices and are judged on the schematic. Rows whose bench simulates\
-the Verilog-A model have the model as source. Noise figures are small-signal estimates from .noise with a 50 ohm\
-source at 290 K, and the noise of M1's gate resistance is added from its finger geometry."
+the Verilog-A model have the model as source, and the control logic's rows have RTL or routed logic. Noise\
+figures are small-signal estimates from .noise with a 50 ohm source at 290 K, and the noise of M1's gate\
+resistance is added from its finger geometry."
 
     lappend sections "## Supply current
 
@@ -741,7 +1096,8 @@ apply to the other corners.
     lappend sections "## Specification
 
 Worst is the row's figure at the corner or sample given under Where, and Best the other end of its range over the\
-corners and samples. A row that is not met reads unmet. Stretch rows are printed but gate nothing. Run names the\
+corners and samples. A row that is not met reads unmet, and out of reach is added where its configuration\
+records three attempts at it under doc/attempts. Stretch rows are printed but gate nothing. Run names the\
 configuration and the bench whose figure the row judges.
 
 [row_table $rows]"
@@ -846,18 +1202,25 @@ proc datasheet::main {argv} {
         write_columns [file join $work steps_$corner.dat] [dict get $sweeps steps]
     }
     draw_plots $work $corners $lna [shown_path [file join $runs lna]]
+    draw_controls $work [file join $runs lna spec mode tt] "[shown_path [file join $runs lna]], mode bench at tt"
 
     set layout [file join $root doc layout.png]
     if {![file exists $layout]} { error "$layout is missing: run \$PYTHON_EXE doc/layout_png.py" }
+    set routed [file join $root doc lna_ctrl.png]
+    if {![file exists $routed]} { error "$routed is missing: run make flow" }
     set text [document $runs $corners $lna $rows $data $records [git_commit] [dict get $values_of lna]]
     write_text [file join $work datasheet.md] $text
 
     # Nothing reaches the output folder until every part is made
     file mkdir $out
-    foreach name {s21 s11 nf compression k bypass} {
+    foreach name {s21 s11 nf compression k bypass controls} {
         file copy -force [file join $work datasheet_$name.png] $out
     }
-    if {[file normalize [file join $out layout.png]] ne [file normalize $layout]} { file copy -force $layout $out }
+    foreach picture [list $layout $routed] {
+        if {[file normalize [file join $out [file tail $picture]]] ne [file normalize $picture]} {
+            file copy -force $picture $out
+        }
+    }
     file copy -force [file join $work datasheet.md] $out
     puts "datasheet: [file join $out datasheet.md] from $runs"
 }
