@@ -45,11 +45,40 @@ amplifier while the mode changes.
 | high gain | 1 | 0 | 0 | 1 | amplifier; S1 and S2 open, S3 grounds the line |
 | bypass | 0 | 1 | 1 | 0 | S1 and S2 closed, S3 open; bias off, headers open, M1's gate at vss |
 
-The control pins take the logic's 1.8 V levels at any supply in the range. The mode changes in this order,
-one clock cycle a step: to bypass, mute rises, then byp and byp_n switch, then en falls; to high gain, en
-rises with mute still high, the start-up wait passes, byp and byp_n switch back, then mute falls. The mode
-bench drives the pins in that order at 52 MHz with a 4 us wait (208 cycles), because stage 2 needs about
-3 us after mute falls.
+The control pins swing from 0 to vdd, because the logic that drives them runs from the amplifier's own
+supply, and every testbench drives them so.
+
+## Mode control logic
+
+lna_ctrl (rtl/lna_ctrl.sv) takes the receiver's gain-step request and sequences the control pins so that the
+bypass is never closed around an unmuted amplifier and the signal path is never left open. It is
+synthesisable SystemVerilog for the sky130hd cells, put through the stock OpenROAD flow by flow/flow.tcl.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | input | reference clock, 19.2 to 52 MHz |
+| rst_n | input | asynchronous reset, released through a two-flop synchroniser; held low while the supply ramps |
+| gain_step | input | 1 requests bypass; asynchronous, through a two-flop synchroniser |
+| settle[9:0] | input | start-up wait in clock cycles (208 gives 4 us at 52 MHz) |
+| en, mute, byp, byp_n | output | to lna, straight from flip-flops |
+| ready | output | the requested mode has been reached |
+
+Each step takes one clock cycle. To bypass, mute rises, then byp and byp_n switch, then en falls and ready
+rises. To high gain, en rises with mute still high, the start-up wait of settle + 1 cycles passes, byp and
+byp_n switch back, then mute falls, and ready rises nine cycles later. Reset gives the muted bypass state and
+then runs the sequence to high gain. A request is taken only in a settled mode, so one that changes during a
+sequence is taken when the sequence ends. Stage 2 needs about 3 us after mute falls, which the 12 us
+deadline of the high-gain change covers.
+
+The logic's testbench (benches/lna_ctrl_tb.sv, run by the ctrl bench) checks every output on every cycle
+against an event-level reference and checks the forbidden combinations on every output change, over reset,
+both sequences, requests that change mid-sequence, pulses shorter than a cycle, settle at 0 and 1023, at
+19.2 and 52 MHz. The flow bench reports setup slack at the slow corner (ss, 1.60 V, 100 C) with a 5 % derate,
+hold slack at the fast corner (ff, 1.95 V, -40 C) and the routed block's DRC, antenna and routing
+violations. The mode bench co-simulates lna_ctrl in Icarus, through ngspice's d_cosim, with the extracted
+core: the logic's outputs reach the pins through the kit's buf_2 on vdd, rst_n is held low while the supply
+ramps, and gain_step is raised and lowered. The planted logic fault, which releases mute a cycle before the
+bypass opens, is caught by the testbench.
 
 Everything the bypass adds at rfin in high gain, S1's off capacitance with its wiring, is held to 30 fF,
 because S11 at ss_cold had no more margin than that (finding R28). S1 is therefore 28 um wide, about 25 fF
@@ -169,6 +198,9 @@ measurement code with the scikit-rf cross-check. `make check` is the test comman
 `make model`, `make -j5 views`, `make test-views` and `make datasheet`, so a broken model, view or datasheet
 generator fails CI too.
 
+`make flow` runs lna_ctrl through the stock flow into build/flow, prints its slack and violations, and
+draws the routed block into doc/lna_ctrl.png.
+
 `make model` compiles the Verilog-A model with OpenVAF into build/model/lna.osdi and fits its typical card,
 build/model/lna_model.spice, to the extracted core's own runs at tt (doc/model.rst shows how a deck loads
 them). `make views` writes the views that a user of the block takes away, into build/views: for each locked
@@ -212,6 +244,9 @@ own intercept for comparison. doc/model.rst has the equations, the fit and the f
   $PYTHON_EXE's klayout module draws doc/layout.png (`$PYTHON_EXE doc/layout_png.py`).
 - tclsh 8.6 with tcllib and tcltest, for the measurement code under measure/ and its tests.
 - OpenVAF, which compiles model/lna.va for ngspice's OSDI interface.
+- Icarus Verilog (iverilog and vvp, with ngspice's ivlng library for d_cosim) for the logic's testbench and
+  the co-simulated mode bench, and OpenROAD with Yosys and the stock OpenROAD-flow-scripts under $FLOW_HOME
+  for the logic's flow.
 - gnuplot (Debian's gnuplot-nox, with the pngcairo terminal) for the datasheet's plots.
 - Python 3 with venv; `make test` installs scikit-rf from PyPI into build/venv for the cross-check.
 
@@ -223,7 +258,7 @@ own intercept for comparison. doc/model.rst has the equations, the fit and the f
 | rfout | output | RF output into 50 ohm, AC coupled |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and ground |
-| en | input | 1 enables the amplifier, 0 powers every branch down; logic levels, 1.8 V |
+| en | input | 1 enables the amplifier, 0 powers every branch down; logic levels, 0 to vdd |
 | mute | input | 1 holds stage 2's gate at vss with the amplifier running; logic levels |
 | byp, byp_n | input | 1 and 0 close the bypass path; logic levels, always complementary |
 | lm_a, lm_b | analog | midpoint inductor ports of lna_core (M1 drain, M2 source), on the core's edge |
@@ -237,6 +272,8 @@ own intercept for comparison. doc/model.rst has the equations, the fit and the f
 | layout/ | the Magic script that draws lna_core from the kit's device generators |
 | benches/ | ngspice testbenches run by signoff |
 | model/ | the Verilog-A model of the amplifier |
+| rtl/ | lna_ctrl, the mode control logic |
+| flow/ | the logic's stock-flow configuration and the script that runs it |
 | measure/ | Tcl measurement code: Touchstone and raw-file readers and writer, Rollett K and delta, noise figure and budget, noise-parameter fit and chain-matrix cascade, compression, the model fit, loop phase margin |
 | tests/ | tcltest cases (tests/cases holds inputs the project wrote), the views' own test, the scikit-rf cross-check and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
