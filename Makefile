@@ -95,9 +95,9 @@ model: build/model/lna.osdi $(LAYOUT_GDS)
 	signoff sim $(CONFIG) model --corner tt
 	cp $(MODEL_RUN)/lna_model.spice build/model/lna_model.spice
 
-# Views for the user at each locked corner: S-parameters with the amplifier's own noise parameters, and
-# the model's card fitted at that corner, beside the compiled model. The corners are independent, so
-# make -j runs them side by side.
+# Views for the user at each locked corner: S-parameters and noise parameters in high gain and in
+# bypass, and the model's card for both modes fitted at that corner, beside the compiled model. The
+# corners are independent, so make -j runs them side by side.
 VIEWS := build/views
 
 views: $(foreach corner,$(CORNERS),view-$(corner))
@@ -105,16 +105,16 @@ views: $(foreach corner,$(CORNERS),view-$(corner))
 
 view-%: build/model/lna.osdi $(LAYOUT_GDS)
 	mkdir -p $(VIEWS)
-	rm -rf $(VIEWS)/run/$* $(VIEWS)/lna_$*.s2p $(VIEWS)/lna_$*_model.spice
+	rm -rf $(VIEWS)/run/$* $(VIEWS)/lna_$*.s2p $(VIEWS)/lna_$*_bypass.s2p $(VIEWS)/lna_$*_model.spice
 	signoff sim $(CONFIG) views model --corner $* --out $(VIEWS)/run/$* > $(VIEWS)/$*.log 2>&1 \
 	  || { tail -20 $(VIEWS)/$*.log >&2; exit 1; }
-	cp $(VIEWS)/run/$*/spec/views/$*/lna_$*.s2p $(VIEWS)/
+	cp $(VIEWS)/run/$*/spec/views/$*/lna_$*.s2p $(VIEWS)/run/$*/spec/views/$*/lna_$*_bypass.s2p $(VIEWS)/
 	cp $(VIEWS)/run/$*/spec/model/$*/model/lna_model.spice $(VIEWS)/lna_$*_model.spice
 
 # Reads the views back in Tcl and in scikit-rf; fails when make views has not run
 test-views: $(VENV)/bin/python
 	tclsh tests/views/views.test
-	$(VENV)/bin/python tests/skrf_check.py $(foreach corner,$(CORNERS),$(VIEWS)/lna_$(corner).s2p)
+	$(VENV)/bin/python tests/skrf_check.py $(foreach corner,$(CORNERS),$(VIEWS)/lna_$(corner).s2p $(VIEWS)/lna_$(corner)_bypass.s2p)
 
 # doc/datasheet.md and its plots from the last runs under build/signoff; they are committed with the generator
 datasheet:

@@ -21,12 +21,10 @@ let s22 = db(S_2_2)
 let s21_min = vecmin(s21)
 let s11_max = vecmax(s11)
 let s22_max = vecmax(s22)
-let s21_2g4 = s21[17]
-let s21_4g2 = s21[35]
 echo "s21_min_db = $&s21_min"
 echo "s11_max_db = $&s11_max"
 echo "s22_max_db = $&s22_max"
-echo "s21_2g4_db = $&s21_2g4"
-echo "s21_4g2_db = $&s21_4g2"
+meas sp s21_2g4_db find s21 at=2.4e9
+meas sp s21_4g2_db find s21 at=4.2e9
 .endc
 .end

@@ -162,11 +162,14 @@ but the tests do.
 Touchstone views
 ----------------
 
-`make views` runs the views bench at each locked corner and copies build/views/lna_CORNER.s2p out. Each file
-holds the S-parameters of lna from 0.1 to 20 GHz in 0.1 GHz steps, then the Touchstone version 1 noise
-section from 0.7 to 4.2 GHz: NFmin in dB, the magnitude and angle of Gamma_opt, and Rn over 50 ohm. The noise
-parameters are the whole amplifier's own, fitted as above, so they are small-signal estimates from .noise.
-At tt they give back the cascade bench's .noise figure at 50 ohm (3.9779 dB at 2 GHz).
+`make views` runs the views bench at each locked corner and copies build/views/lna_CORNER.s2p (high gain)
+and lna_CORNER_bypass.s2p (bypass) out. Each holds the S-parameters of lna from 0.1 to 20 GHz in 0.1 GHz
+steps, then the Touchstone version 1 noise section from 0.7 to 4.2 GHz: NFmin in dB, the magnitude and angle
+of Gamma_opt, and Rn over 50 ohm, fitted as above from .noise, so they are small-signal estimates. The
+high-gain noise parameters also hold M1's gate resistance (1.667 ohm), which the drawn core's .noise cannot
+see. Its correlation matrix, 2kT Rg [[1, yf], [yf, yf^2]] with yf = 1/(50 (1 + A)) and A the stage-1 gain of
+the same run, is added to the fitted one, so a 50 ohm source sees the noise bench's figure: 4.7315 dB at
+4.2 GHz at tt against 4.7333 dB. Each file's header says whether the term is in.
 
 measure/touchstone.tcl reads the noise section, which starts at the first line whose frequency does not rise.
 `make test-views` reads every view back in Tcl (tests/views/views.test) and in scikit-rf
@@ -182,24 +185,26 @@ lna.osdi; `make test-views` loads each card with it and compares the model's S21
      - NFmin at 4.2 GHz (dB)
      - Greatest NFmin, 0.7 to 4.2 GHz (dB)
    * - tt
-     - 3.692
-     - 3.747
-     - 3.856
+     - 3.794
+     - 3.910
+     - 3.938
    * - ss_hot
-     - 4.338
-     - 4.517
-     - 4.517
+     - 4.444
+     - 4.703
+     - 4.703
    * - ss_cold
-     - 3.082
-     - 3.152
-     - 3.225
+     - 3.172
+     - 3.303
+     - 3.303
    * - ff_cold
-     - 3.206
-     - 3.146
-     - 3.565
+     - 3.305
+     - 3.293
+     - 3.641
    * - ff_hot
-     - 5.172
-     - 5.294
-     - 5.344
+     - 5.293
+     - 5.477
+     - 5.477
 
-These are from `make views` on commit b5b8de8.
+These are from the views and model benches at each locked corner (the view-% commands of the Makefile),
+working tree after commit 3a407ce, with the gate term in; on commit b5b8de8, without it, NFmin at 4.2 GHz
+read 3.747 dB at tt.

@@ -62,7 +62,9 @@ in an earlier timing of the same circuits, took 33.6 here, so those figures may 
 
 - cascade at tt: 33.6 CPU seconds for one ngspice run with five copies of the core (an .sp and fifteen .noise
   sweeps of 36 frequencies) and the fit; at all eight corners at once, 319 CPU seconds in 53 s of wall time.
-- views at tt: 7.6 CPU seconds (a 200-point .sp and seven .noise sweeps on two copies).
+- views at tt: 7.6 CPU seconds (a 200-point .sp and seven .noise sweeps on two copies). With the bypass
+  view beside it, two decks, `signoff sim signoff/lna.toml views --corner tt` took 13.3 s user in 14.8 s of
+  wall time (working tree after commit 3a407ce).
 - model at tt: 35.9 CPU seconds (the transistor deck, the fit, the OpenVAF build and the model runs); at the
   seven other corners at once, 38.3 to 41.0 s each.
 - twotone, which no row reads: 123.6 CPU seconds at tt; 166.4 s at ss_hot and 165.3 s at ff_highrc_cold,

@@ -1148,10 +1148,12 @@ doc/model.rst gives its equations and scope."
 
 `make views` writes the views of this block into build/views. For each of the five locked corners there\
 is a Touchstone file, lna_CORNER.s2p, with the extracted core's S-parameters from 0.1 to 20 GHz and the\
-amplifier's four noise parameters from 0.7 to 4.2 GHz in its noise section. Beside it is the model card\
-lna_CORNER_model.spice fitted at that corner, and the compiled model lna.osdi, which ngspice loads with\
-pre_osdi. The noise parameters come from .noise runs at seven source impedances, fitted by least squares\
-(doc/cascade.rst)."
+amplifier's four noise parameters from 0.7 to 4.2 GHz in its noise section, and beside it\
+lna_CORNER_bypass.s2p with the same for the bypass mode. The high-gain noise parameters include M1's gate\
+resistance as the noise bench adds it. The model card lna_CORNER_model.spice, fitted at that corner, holds\
+both modes (bypass=1 on the instance selects the bypass), and the compiled model lna.osdi is loaded by\
+ngspice with pre_osdi. The noise parameters come from .noise runs at seven source impedances, fitted by\
+least squares (doc/cascade.rst)."
 
     return "[join $sections \n\n]\n"
 }

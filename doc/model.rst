@@ -6,6 +6,12 @@ for records that are too long to run on the transistors, such as two-tone linear
 and no bias. We fit it again at every corner, to runs of the extracted core at that corner, so each corner
 has its own parameter file (a .model card) and the model carries no corner arithmetic of its own.
 
+The model has both gain steps. An instance parameter, bypass, picks the mode: 0 (the default) is the
+running amplifier, and 1 is the bypass path with the amplifier powered down. One card holds the parameters of
+both modes, so the same card serves ``Nlna rfin rfout 0 lna_fit`` and ``Nlna rfin rfout 0 lna_fit bypass=1``.
+We chose a parameter over a control pin because the model has no supply, bias or logic for the pins to act
+on, and a user who wants the mode-change transient has to run the transistors anyway (the mode bench).
+
 Equations
 ---------
 
@@ -28,11 +34,30 @@ Noise is a voltage source vn in series with the input and a current source in in
 white, with a real correlation rho. With a source resistance Rs the input-referred density is
 e^2 = vn^2 + in^2 Rs^2 + 2 rho vn in Rs.
 
+In bypass the model is a passive pi network: an arm to vss at each port and a series resistance between them,
+
+.. code-block:: text
+
+   Ya = ga + s Ca + s Cba / (1 + s Rba Cba)      (at rfin)
+   Yb = gb + s Cb + s Cbb / (1 + s Rbb Cbb)      (at rfout)
+   Y11 = Ya + 1/Rt,  Y22 = Yb + 1/Rt,  Y12 = Y21 = -1/Rt
+
+Each arm is a conductance, a capacitance and a series R-C branch, which together follow the powered-down
+amplifier's port loading (its conductance rises and its capacitance falls across the band). Rt is the
+through resistance of S1 and S2 with the line between them. Every resistance makes its own thermal noise,
+4kT/R at the circuit's temperature, so the network's noise follows from its admittances as for any passive
+network, and nothing about noise is fitted in this mode.
+
+The mode scales each network's port currents, by 1 - bypass for the amplifier and by bypass for the pi
+network. The idle network stays in the matrix with its internal nodes defined, and draws nothing from the
+pins.
+
 Parameters
 ----------
 
-The values are those of the typical corner from the model bench on commit b5b8de8
-(build/signoff/model_corners/tt), rounded.
+The values are those of the typical corner from the model bench on commit 3a407ce, with the model's bypass
+mode added in the working tree and not yet committed, rounded. Each parameter's unit and allowed range are
+given in model/lna.va.
 
 .. list-table::
    :header-rows: 1
@@ -48,60 +73,84 @@ The values are those of the typical corner from the model bench on commit b5b8de
    * - g_in, g_in_rolloff, f_in_rolloff
      - g1, ga1, wa1/2pi
      - input conductance, its part that rolls off, and the roll-off frequency
-     - 4.10 mS, 23.8 mS, 3.21 GHz
+     - 4.05 mS, 24.0 mS, 3.11 GHz
    * - c_in
      - C1
      - input shunt capacitance
-     - 0.77 pF
+     - 0.80 pF
    * - c_series_out
      - Cs2
      - output coupling capacitance
-     - 20.8 pF
+     - 21.7 pF
    * - g_out, g_out_rolloff, f_out_rolloff
      - g2, ga2, wa2/2pi
      - output conductance, its part that rolls off, and the roll-off frequency
-     - 29.6 mS, -12.3 mS, 10.1 GHz
+     - 28.5 mS, -12.1 mS, 10.0 GHz
    * - c_out
      - C2
      - output shunt capacitance
-     - 0.27 pF
+     - 0.35 pF
    * - g_reverse, c_reverse
      - g12, C12
      - reverse feedthrough
-     - -0.153 mS, -4.2 fF
+     - -0.150 mS, -4.2 fF
    * - y_forward
      - y21
      - forward transadmittance in the band
-     - -0.337 S
+     - -0.334 S
    * - f_highpass
      - wh/2pi
      - double high-pass corner
-     - 238 MHz
+     - 233 MHz
    * - f_pole1, f_pole2
      - wp1/2pi, wp2/2pi
      - poles above the band
-     - 3.71 GHz, 9.77 GHz
+     - 3.60 GHz, 9.64 GHz
    * - v_limit
      - vlim
      - limit of the forward path's controlling voltage
-     - 60.0 mV
+     - 60.6 mV
    * - noise_v, noise_i, noise_corr
      - vn, in, rho
      - equivalent input noise
-     - 0.693 nV/rtHz, 12.4 pA/rtHz, 0.421
+     - 0.695 nV/rtHz, 12.6 pA/rtHz, 0.416
+   * - bypass_r_series
+     - Rt
+     - series resistance in bypass
+     - 36.7 ohm
+   * - bypass_g_in, bypass_c_in
+     - ga, Ca
+     - conductance and capacitance of the arm at rfin
+     - 2.61 mS, 591 fF
+   * - bypass_c_in_branch, bypass_r_in_branch
+     - Cba, Rba
+     - R-C branch of the arm at rfin
+     - 452 fF, 716 ohm
+   * - bypass_g_out, bypass_c_out
+     - gb, Cb
+     - conductance and capacitance of the arm at rfout
+     - 0.905 mS, 559 fF
+   * - bypass_c_out_branch, bypass_r_out_branch
+     - Cbb, Rbb
+     - R-C branch of the arm at rfout
+     - 263 fF, 139 ohm
 
 A negative g_out_rolloff means that the output conductance rises with frequency. The fit refuses a port
 whose conductance would be negative at DC or at high frequency, or whose shunt capacitance is negative, so
-both port admittances stay passive.
+both port admittances stay passive. In bypass every element must come out positive, so the pi network is
+passive by construction.
 
 Fit
 ---
 
-The model bench (``signoff sim signoff/lna.toml model --corner CORNER``) runs one deck on the extracted core
-with its midpoint inductor. It makes two AC sweeps from 0.5 to 6 GHz in 0.1 GHz steps (a 1 V source behind
-50 ohm at one port and 50 ohm at the other, then the other way round), three .noise runs with source
-resistances of 10, 50 and 250 ohm, and the compression bench's power staircase at 2.4 GHz.
-measure/fitmodel.tcl then writes the card from these runs:
+The model bench (``signoff sim signoff/lna.toml model --corner CORNER``) runs two decks on the extracted core
+with its midpoint inductor. The first (benches/model_core.sp, control pins from benches/high_gain.inc) makes
+two AC sweeps from 0.5 to 6 GHz in 0.1 GHz steps (a 1 V source behind 50 ohm at one port and 50 ohm at the
+other, then the other way round), three .noise runs with source resistances of 10, 50 and 250 ohm, and the
+compression bench's power staircase at 2.4 GHz. The second (benches/model_bypass_core.sp, control pins from
+benches/bypass.inc) makes the same two sweeps in bypass from 0.7 to 4.2 GHz and one .noise run at 50 ohm.
+It took about 1 s of the bench's 44 s at tt. measure/write_model_card.tcl then writes the card from both runs, with
+the procedures of measure/model_library.tcl:
 
 - The sweeps are turned into S and then Y parameters at each point.
 - Each port admittance is fitted by a simplex over its coupling capacitance and roll-off frequency, from
@@ -112,12 +161,19 @@ measure/fitmodel.tcl then writes the card from these runs:
 - vlim is solved so that the model's input 1 dB compression point at 2.4 GHz, worked out from the fitted
   two-port and the describing function of tanh, equals the transistors' from the staircase.
 - vn, in and rho are solved exactly from the three input-referred densities at 2.4 GHz.
+- In bypass, 1/Rt is the real least-squares fit of the transfer admittance, averaged over Y12 and Y21
+  because the network is reciprocal. Each arm (Y11 or Y22 plus that average) is linear in g, C and Cb once
+  the branch's time constant Rb Cb is fixed, so the time constant is scanned from 0.1 ps to 10 ns at 20
+  points a decade and the best point refined by the simplex.
 
-The fit exits non-zero with a message when a simplex does not settle within its step count, a port comes out
-not passive, or the noise densities give no positive vn and in or a correlation beyond 1.
+The fit exits non-zero with a message when a simplex does not settle within its step count, a port or an
+arm comes out not passive, the bypass sweep gives no positive series conductance, or the noise densities
+give no positive vn and in or a correlation beyond 1.
 
 The bench then compiles model/lna.va with OpenVAF into the run folder and simulates the model alone between
-50 ohm ports with the same sweeps, noise runs and staircase, plus two tones at 2.4 and 2.41 GHz.
+50 ohm ports with the same sweeps, noise runs and staircase, plus two tones at 2.4 and 2.41 GHz. A second
+deck (benches/model_bypass_alone.sp) repeats the bypass sweeps and noise run on the model with bypass=1,
+at the corner's temperature.
 
 Figures
 -------
@@ -143,6 +199,14 @@ Figures
      - two-tone input intercept of the model (row iip3, stretch, at least -10 dBm at tt)
    * - iip3_level_dbm, iip3_fundamental_slope, iip3_im3_slope
      - the power a tone at which it is extrapolated, and the slopes up to 10 dB higher
+   * - bypass_s21_transistor_db, bypass_s21_model_db
+     - S21 at 2.4 GHz in bypass, extracted core and model
+   * - bypass_model_error_db
+     - their difference in magnitude (row model_bypass, at most 0.5 dB at tt)
+   * - bypass_band_error_db
+     - greatest difference in bypass from 0.7 to 4.2 GHz
+   * - bypass_nf_transistor_db, bypass_nf_model_db
+     - noise figure in bypass at 2.4 GHz from .noise at 50 ohm
 
 The two tones are read by correlation over 10 to 110 ns of a 1 ps grid, which holds whole cycles of 2.39,
 2.40, 2.41 and 2.42 GHz. The intercept is extrapolated from -40 dBm a tone, and the bench fails unless the
@@ -151,11 +215,12 @@ slopes between -40 and -30 dBm are 1 and 3 within 0.2.
 Results
 -------
 
-The table gives the figures of ``signoff sim signoff/lna.toml model --corner CORNER`` on commit b5b8de8,
-one run a corner on the extracted core. S21 and P1dB are at 2.4 GHz. The noise figure at 2.4 GHz is the same
-for the model and the transistors at every corner, because the noise is fitted there.
+The tables give the figures of ``signoff sim signoff/lna.toml views model --corner CORNER`` (the command of
+make's view rule) on the same tree, one run a corner on the extracted core. S21 and P1dB are at 2.4 GHz. The noise figure at 2.4 GHz
+in high gain is the same for the model and the transistors at every corner, because the noise is fitted
+there.
 
-.. list-table::
+.. list-table:: High gain
    :header-rows: 1
 
    * - Corner
@@ -168,87 +233,118 @@ for the model and the transistors at every corner, because the noise is fitted t
      - NF at 4.2 GHz, model (dB)
      - IIP3, model (dBm)
    * - tt
-     - 17.37
-     - 17.52
+     - 17.41
+     - 17.56
      - 0.15
-     - -17.88
-     - -17.78
-     - 4.58
-     - 4.04
-     - -8.93
+     - -17.84
+     - -17.75
+     - 4.65
+     - 4.08
+     - -8.88
    * - ss_hot
-     - 17.07
-     - 17.27
+     - 17.02
+     - 17.22
      - 0.20
-     - -19.29
-     - -19.20
-     - 5.77
-     - 4.95
-     - -10.33
+     - -19.41
+     - -19.31
+     - 5.88
+     - 5.00
+     - -10.44
    * - ss_cold
-     - 18.12
-     - 18.29
+     - 18.18
+     - 18.35
      - 0.17
-     - -19.66
-     - -19.53
-     - 4.01
-     - 3.46
-     - -10.70
+     - -19.68
+     - -19.55
+     - 4.09
+     - 3.49
+     - -10.72
    * - ff_cold
-     - 17.36
-     - 17.49
+     - 17.16
+     - 17.29
      - 0.13
-     - -17.33
-     - -17.30
-     - 3.78
-     - 3.44
-     - -8.38
+     - -16.80
+     - -16.78
+     - 3.83
+     - 3.47
+     - -7.86
    * - ff_hot
-     - 12.56
-     - 12.73
+     - 12.34
+     - 12.51
      - 0.17
-     - -13.14
-     - -13.18
-     - 6.34
-     - 5.64
-     - -4.18
-   * - ss_lowrc_hot
-     - 15.49
-     - 15.67
-     - 0.18
-     - -16.13
-     - -16.04
-     - 5.74
-     - 5.11
-     - -7.17
-   * - ff_lowv_cold
-     - 15.14
-     - 15.28
-     - 0.14
-     - -15.33
-     - -15.34
-     - 4.21
-     - 3.82
-     - -6.38
-   * - ff_highrc_cold
-     - 19.45
-     - 19.58
-     - 0.13
-     - -21.18
-     - -21.00
-     - 3.64
-     - 3.20
-     - -12.22
+     - -13.06
+     - -13.10
+     - 6.46
+     - 5.70
+     - -4.11
+
+.. list-table:: Bypass
+   :header-rows: 1
+
+   * - Corner
+     - S21, transistors (dB)
+     - S21, model (dB)
+     - error (dB)
+     - greatest error, 0.7 to 4.2 GHz (dB)
+     - NF, transistors (dB)
+     - NF, model (dB)
+   * - tt
+     - -5.24
+     - -5.27
+     - 0.024
+     - 0.031
+     - 4.25
+     - 4.69
+   * - ss_hot
+     - -6.22
+     - -6.26
+     - 0.040
+     - 0.050
+     - 5.73
+     - 6.13
+   * - ss_cold
+     - -5.15
+     - -5.18
+     - 0.026
+     - 0.034
+     - 3.45
+     - 3.88
+   * - ff_cold
+     - -4.48
+     - -4.50
+     - 0.012
+     - 0.017
+     - 2.78
+     - 3.36
+   * - ff_hot
+     - -5.85
+     - -5.88
+     - 0.031
+     - 0.039
+     - 5.47
+     - 5.83
+
+The crossings (ss_lowrc_hot, ff_lowv_cold, ff_highrc_cold) were last run on commit b5b8de8, before the bypass
+mode, where the high-gain S21 error was 0.13 to 0.18 dB.
+
+In bypass the model's noise figure is 0.36 to 0.58 dB above the transistors'. The model is right for a
+passive network. Worked out through the available gain at 27 C, the bypass bench's own S-parameters at tt
+(same tree) give a passive network 4.68 dB at 2.4 GHz, against the model's 4.69 dB. The transistors'
+.noise reads low because the kit's nfet, fully on at zero drain-source voltage, makes less channel noise
+than 4kT Re(Y). A lone S2 (80 um, 1.8 V on its gate, tt) in a scratch deck that was not kept gave 1.05 dB
+less noise power than 4kT Re(Y) from 1 to 3 GHz. The bypass views carry the transistors' .noise, so they read low in the same
+way.
 
 With the stage-2 feedback fault (tests/faults/stage2_feedback_quarter.patch, RF2 at a quarter) applied to a
-copy of the same commit and the core drawn again, the model's S21 at 2.4 GHz falls from 17.52 to 15.03 dB at
+copy of commit b5b8de8 and the core drawn again, the model's S21 at 2.4 GHz falls from 17.52 to 15.03 dB at
 tt and from 12.73 to 10.30 dB at ff_hot. The patched transistors give 14.85 and 10.12 dB.
 
 Scope
 -----
 
-The model follows the extracted core from 0.5 to 6 GHz in small signal, its compression at 2.4 GHz and its
-noise at 2.4 GHz. Note the following limits:
+In high gain the model follows the extracted core from 0.5 to 6 GHz in small signal, its compression at
+2.4 GHz and its noise at 2.4 GHz. In bypass it follows the small signal from 0.7 to 4.2 GHz. Note the
+following limits:
 
 - Noise is white, so the model's noise figure is flat. It equals the transistors' at 2.4 GHz by
   construction and reads low at 4.2 GHz, where the transistors' noise figure rises.
@@ -259,7 +355,11 @@ noise at 2.4 GHz. Note the following limits:
   -12.22 dBm, so the model reads 0.2 to 0.4 dB low. It has not been run at the other corners.
 - Below 0.5 GHz the high-pass poles are extrapolated, and above 6 GHz the poles are not fitted, so the model
   says nothing about stability out of band (K up to 20 GHz stays with the transistors).
-- There is no supply, bias, start-up, power or temperature in the model, and no AM-to-PM conversion.
+- There is no supply, bias, start-up, power or temperature in the model, and no AM-to-PM conversion. The
+  bypass network's thermal noise is the one exception that follows the circuit's temperature.
+- Bypass is fitted from 0.7 to 4.2 GHz in small signal. The pi network is linear, so it does not compress
+  (the transistors' bypass P1dB is in the bypass_compression bench), and the mode cannot change during a
+  run.
 
 Use
 ---
@@ -271,6 +371,7 @@ build/model/lna_model.spice. A deck loads them like this:
 
    .include build/model/lna_model.spice
    Nlna rfin rfout 0 lna_fit
+   Nstep rfin2 rfout2 0 lna_fit bypass=1
    .control
    pre_osdi build/model/lna.osdi
    ...

@@ -1,6 +1,6 @@
 # Post step of the noise bench: noise figure over the band, its slope, and the midpoint inductor's share
 # Reads inoise.txt (as built), inoise_lm_short.txt (midpoint inductor shorted) and gain1.txt
-# (stage-1 gain from M1's gate) in $SIGNOFF_DIR, or in the folder given.
+# (stage-1 gain, v(xdut.interstage) over v(in) at the input port) in $SIGNOFF_DIR, or in the folder given.
 # usage: tclsh measure/nfpost.tcl fingers N [finger_w UM finger_l UM sheet OHM] [folder DIR]
 #        tclsh measure/nfpost.tcl gate_term 0 lm_short 0 folder DIR   (a passive network with neither)
 

@@ -3,7 +3,9 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $root measure modelfit.tcl]
+source [file join $root measure model_library.tcl]
+
+tcltest::testConstraint simulators [expr {[auto_execok ngspice] ne "" && [auto_execok openvaf] ne ""}]
 
 proc near {actual expected tolerance} {
     expr {abs($actual - $expected) <= $tolerance * abs($expected)}
@@ -27,13 +29,15 @@ proc y_to_s {y11 y12 y21 y22} {
         [cx::add [cx::mul $a21 $i11] [cx::mul $a22 $i21]] [cx::add [cx::mul $a21 $i12] [cx::mul $a22 $i22]]
 }
 
-# Forward and reverse runs of a model two-port from 0.5 to 6 GHz, as ngspice's wrdata writes them
-proc write_runs {params prefix} {
+# Forward and reverse runs of a model two-port from 0.5 to 6 GHz (0.7 to 4.2 GHz in bypass), as
+# ngspice's wrdata writes them
+proc write_runs {params prefix {equations modelfit::model_y}} {
     set forward ""
     set reverse ""
-    for {set k 0} {$k < 56} {incr k} {
-        set freq [expr {0.5e9 + 0.1e9 * $k}]
-        lassign [y_to_s {*}[modelfit::model_y $params $freq]] s11 s12 s21 s22
+    lassign [expr {$equations eq "modelfit::bypass_y" ? {0.7e9 36} : {0.5e9 56}}] start count
+    for {set k 0} {$k < $count} {incr k} {
+        set freq [expr {$start + 0.1e9 * $k}]
+        lassign [y_to_s {*}[$equations $params $freq]] s11 s12 s21 s22
         set v1f [cx::mul {0.5 0.0} [cx::add $s11 {1.0 0.0}]]
         set v2f [cx::mul {0.5 0.0} $s21]
         set v1r [cx::mul {0.5 0.0} $s12]
@@ -83,6 +87,93 @@ test model-fit-s21 {the fitted model's S21 at 2.4 GHz agrees with the synthetic 
     set true [modelfit::db [modelfit::s21 {*}[modelfit::model_y $typical 2.4e9]]]
     expr {abs($fitted - $true) < 0.01}
 } -result 1
+
+# Bypass network, with the values of a fit at tt
+
+set bypass [dict create bypass_r_series 36.7 \
+    bypass_g_in 2.61e-3 bypass_c_in 0.591e-12 bypass_c_in_branch 0.452e-12 bypass_r_in_branch 716.0 \
+    bypass_g_out 0.905e-3 bypass_c_out 0.559e-12 bypass_c_out_branch 0.263e-12 bypass_r_out_branch 139.0]
+
+proc fit_bypass_runs {params prefix} {
+    lassign [write_runs $params $prefix modelfit::bypass_y] forward reverse
+    modelfit::bypass_fit [modelfit::twoport [modelfit::read_sweep $forward] [modelfit::read_sweep $reverse]]
+}
+
+test model-bypass-recovers {a synthetic bypass network gives back its own parameters within 2 %} -body {
+    misfits [fit_bypass_runs $bypass bypass] $bypass 0.02
+} -result {}
+
+# A series 50 ohm alone between 50 ohm ports passes 2/3 of the wave, -3.5218 dB
+test model-bypass-series {S21 of the series resistance alone} -body {
+    set series [dict merge $bypass {bypass_g_in 0.0 bypass_c_in 0.0 bypass_c_in_branch 0.0 bypass_g_out 0.0
+        bypass_c_out 0.0 bypass_c_out_branch 0.0 bypass_r_series 50.0}]
+    near [modelfit::db [modelfit::s21 {*}[modelfit::bypass_y $series 2.4e9]]] [expr {20.0 * log10(2.0 / 3.0)}] 1e-9
+} -result 1
+
+test model-bypass-not-passive {an arm whose conductance is negative everywhere fails} -body {
+    set arm {}
+    foreach freq {1e9 2e9 3e9 4e9} { lappend arm [list $freq [list -1e-3 [expr {6.283e-12 * $freq}]]] }
+    modelfit::arm_fit $arm rfin
+} -returnCodes error -match glob -result {the bypass arm at rfin fits with a negative element at every time constant}
+
+test model-bypass-no-series {a sweep whose transfer admittance has the wrong sign fails} -body {
+    set points {}
+    foreach freq {1e9 2e9 3e9 4e9} { lappend points [list $freq {0.03 0.0} {0.02 0.0} {0.02 0.0} {0.03 0.0}] }
+    modelfit::bypass_fit $points
+} -returnCodes error -match glob -result {the bypass sweep gives no series conductance*}
+
+test model-bypass-missing {a folder without the bypass sweeps fails} -body {
+    modelfit::read_twoport [file join [temporaryDirectory] no_such_folder] bypass_
+} -returnCodes error -match glob -result {couldn't open*bypass_forward.txt*}
+
+# The compiled model in bypass against the equations, in ngspice: S21 at 2.4 GHz, and the noise figure
+# of a lone series 50 ohm at 290 K between 50 ohm ports, which is 1 + R/Rs = 2, 3.0103 dB
+proc simulate_bypass {params name} {
+    set folder [file join [temporaryDirectory] model_bypass_$name]
+    file mkdir $folder
+    exec openvaf [file join $::root model lna.va] -o [file join $folder lna.osdi] 2>@1
+    modelfit::write_card [file join $folder lna_model.spice] lna_fit $params
+    set channel [open [file join $folder bypass.sp] w]
+    puts $channel "Model in bypass, $name
+.options sparse
+.temp 16.85
+.include lna_model.spice
+Vin drive 0 dc 0 ac 1
+Rsrc drive in 50 noisy=0
+Ndut in out 0 lna_fit bypass=1
+Rload out 0 50 noisy=0
+.control
+pre_osdi lna.osdi
+noise v(out) vin lin 3 2.3e9 2.5e9
+setplot noise1
+wrdata inoise.txt inoise_spectrum
+ac lin 3 2.3e9 2.5e9
+let s21 = db(2 * v(out))
+meas ac s21_db find s21 at=2.4e9
+.endc
+.end"
+    close $channel
+    set log [exec sh -c "cd '$folder' && ngspice -b bypass.sp 2>&1"]
+    if {![regexp -line {^s21_db\s+=\s+(\S+)} $log -> s21] || ![string is double -strict $s21]} {
+        error "no S21 from the model: [string range $log end-400 end]"
+    }
+    set density [table::at [table::read_wrdata [file join $folder inoise.txt]] 2.4e9]
+    set nf [expr {10.0 * log10(1.0 + $density * $density / (4.0 * 1.380649e-23 * 290.0 * 50.0))}]
+    file delete -force $folder
+    list $nf $s21
+}
+
+test model-bypass-compiled {the compiled model in bypass gives the equations' S21} -constraints simulators -body {
+    lassign [simulate_bypass $bypass network] nf s21
+    near $s21 [modelfit::db [modelfit::s21 {*}[modelfit::bypass_y $bypass 2.4e9]]] 1e-4
+} -result 1
+
+test model-bypass-thermal {a series 50 ohm in the compiled model has a noise figure of 3.0103 dB at 290 K} -constraints simulators -body {
+    set series [dict merge $bypass {bypass_g_in 0.0 bypass_c_in 0.0 bypass_c_in_branch 0.0 bypass_g_out 0.0
+        bypass_c_out 0.0 bypass_c_out_branch 0.0 bypass_r_series 50.0}]
+    lassign [simulate_bypass $series series] nf s21
+    list [near $nf 3.0103 1e-4] [near $s21 [expr {20.0 * log10(2.0 / 3.0)}] 1e-4]
+} -result {1 1}
 
 # Equivalent input noise
 

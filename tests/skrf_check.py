@@ -1,4 +1,4 @@
-"""Cross-check of the Tcl Rollett K, |delta| and noise parameters against scikit-rf on the same Touchstone files."""
+"""Cross-check of the Tcl Rollett K, |delta|, noise parameters and 50 ohm noise figure against scikit-rf on the same Touchstone files."""
 import json
 import pathlib
 import subprocess
@@ -13,6 +13,7 @@ TOLERANCE = 1e-6
 TCL = r"""
 source [file join [lindex $argv 0] measure touchstone.tcl]
 source [file join [lindex $argv 0] measure stability.tcl]
+source [file join [lindex $argv 0] measure cascade.tcl]
 set data [touchstone::read_s2p [lindex $argv 1]]
 set rows {}
 foreach point [dict get $data s] {
@@ -20,8 +21,14 @@ foreach point [dict get $data s] {
     lappend rows "\[[stability::rollett_k $s11 $s21 $s12 $s22], [cx::abs [stability::delta $s11 $s21 $s12 $s22]]\]"
 }
 set noise {}
-foreach row [dict get $data noise] { lappend noise "\[[join $row ,]\]" }
-puts "{\"k\": \[[join $rows ,]\], \"noise\": \[[join $noise ,]\]}"
+set nf50 {}
+foreach row [dict get $data noise] {
+    lappend noise "\[[join $row ,]\]"
+    set parameters [touchstone::noise_parameters $row [dict get $data z0]]
+    set correlation [cascade::correlation [dict get $parameters fmin] [dict get $parameters rn] [dict get $parameters yopt]]
+    lappend nf50 [noise::db [cascade::noise_factor $correlation {50.0 0.0}]]
+}
+puts "{\"k\": \[[join $rows ,]\], \"noise\": \[[join $noise ,]\], \"nf50\": \[[join $nf50 ,]\]}"
 """
 
 
@@ -43,6 +50,8 @@ def noise_columns(rows):
     return rows[:, 0], np.column_stack([rows[:, 1], gamma.real, gamma.imag, rows[:, 4]])
 
 
+# The same columns from scikit-rf, and the noise figure in dB that a 50 ohm source sees (Network.nf
+# gives the noise factor)
 def skrf_noise(network, freq_ghz):
     index = [int(np.argmin(np.abs(network.f - f * 1e9))) for f in freq_ghz]
     if any(abs(network.f[i] - f * 1e9) > 1e-3 for i, f in zip(index, freq_ghz)):
@@ -52,8 +61,9 @@ def skrf_noise(network, freq_ghz):
         gamma = network.g_opt[index]
         nfmin_db = network.nfmin_db[index]
         rn = network.rn[index]
+        nf50_db = 10.0 * np.log10(network.nf(50.0)[index])
     z0 = np.real(network.z0[index, 0])
-    return np.column_stack([nfmin_db, gamma.real, gamma.imag, rn / z0])
+    return np.column_stack([nfmin_db, gamma.real, gamma.imag, rn / z0]), nf50_db
 
 
 def skrf_figures(path):
@@ -93,11 +103,13 @@ def main(paths):
         if len(network.noise_freq.f) != len(freq_ghz):
             print(f"{path}: {len(freq_ghz)} noise points in Tcl, {len(network.noise_freq.f)} in scikit-rf")
             return 1
-        theirs = skrf_noise(network, freq_ghz)
+        theirs, nf50_db = skrf_noise(network, freq_ghz)
         error = float(np.max(np.abs(ours - theirs)))
-        worst = max(worst, error)
+        nf50_error = float(np.max(np.abs(np.array(read["nf50"]) - nf50_db)))
+        worst = max(worst, error, nf50_error)
         print(f"{path.parent.name}/{path.name}: {len(freq_ghz)} noise points, "
-              f"greatest difference in NFmin (dB), Gamma_opt or Rn/z0 {error:.3g}")
+              f"greatest difference in NFmin (dB), Gamma_opt or Rn/z0 {error:.3g}, in NF at 50 ohm {nf50_error:.3g} dB; "
+              f"NF at 50 ohm at {freq_ghz[-1]:g} GHz {nf50_db[-1]:.4f} dB")
     print(f"scikit-rf {skrf.__version__}: greatest difference {worst:.3g} against {TOLERANCE:g}")
     return 0 if worst <= TOLERANCE else 1
 

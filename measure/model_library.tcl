@@ -1,4 +1,5 @@
-# Fit of the Verilog-A two-port (model/lna.va) to runs of the transistors
+# Procedures for the Verilog-A two-port (model/lna.va): its equations, its fit to runs of the transistors
+# in both modes, and the two-tone reading
 
 source [file join [file dirname [info script]] complex.tcl]
 source [file join [file dirname [info script]] table.tcl]
@@ -240,6 +241,25 @@ proc modelfit::model_y {params freq} {
     list $y11 $y12 $y21 $y22
 }
 
+# Bypass: a pi network whose arms are g + s c + s c_branch/(1 + s r_branch c_branch) at each port,
+# with a series resistance between them
+proc modelfit::arm_y {freq g c c_branch r_branch} {
+    variable two_pi
+    set w [expr {$two_pi * $freq}]
+    set branch [cx::div [cx::make 0.0 [expr {$w * $c_branch}]] [cx::make 1.0 [expr {$w * $r_branch * $c_branch}]]]
+    cx::add [cx::make $g [expr {$w * $c}]] $branch
+}
+
+proc modelfit::bypass_y {params freq} {
+    dict with params {
+        set y_in [modelfit::arm_y $freq $bypass_g_in $bypass_c_in $bypass_c_in_branch $bypass_r_in_branch]
+        set y_out [modelfit::arm_y $freq $bypass_g_out $bypass_c_out $bypass_c_out_branch $bypass_r_out_branch]
+        set y_series [cx::make [expr {1.0 / $bypass_r_series}]]
+    }
+    set y_across [cx::sub {0.0 0.0} $y_series]
+    list [cx::add $y_in $y_series] $y_across $y_across [cx::add $y_out $y_series]
+}
+
 # Fits
 
 # Port admittance (index 1 for y11, 4 for y22 in a point). For a given series capacitance and
@@ -373,6 +393,78 @@ proc modelfit::small_signal {points} {
         g_reverse [dict get $reverse g] c_reverse [dict get $reverse c] \
         y_forward [dict get $forward y_forward] f_highpass [dict get $forward f_highpass] \
         f_pole1 [dict get $forward f_pole1] f_pole2 [dict get $forward f_pole2]
+}
+
+# Shunt arm of the bypass network from {freq y} pairs. For a given time constant r_branch c_branch the
+# arm is linear in g, c and c_branch, so the time constant is scanned on a log grid from 0.1 ps to
+# 10 ns, 20 points a decade, and the best point refined by the simplex. A fit with a negative element
+# is refused, so the arm stays passive.
+proc modelfit::arm_fit {arm name} {
+    set best {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set log_tau [expr {log(1e-13) + $k * log(10.0) / 20.0}]
+        set cost [modelfit::arm_cost $arm [list $log_tau]]
+        if {$cost < 1e300 && ($best eq {} || $cost < [lindex $best 1])} { set best [list $log_tau $cost] }
+    }
+    if {$best eq {}} { error "the bypass arm at $name fits with a negative element at every time constant" }
+    set log_tau [lindex [modelfit::simplex [list modelfit::arm_cost $arm] [list [lindex $best 0]] {0.05} 500 1e-10] 0]
+    set tau [expr {exp($log_tau)}]
+    lassign [modelfit::arm_linear $arm $tau] g c c_branch
+    dict create g $g c $c c_branch $c_branch r_branch [expr {$tau / $c_branch}]
+}
+
+proc modelfit::arm_linear {arm tau} {
+    variable two_pi
+    set rows {}
+    set rhs {}
+    foreach pair $arm {
+        lassign $pair freq y
+        set w [expr {$two_pi * $freq}]
+        set lag [expr {1.0 + $w * $w * $tau * $tau}]
+        lappend rows [list 1.0 0.0 [expr {$w * $w * $tau / $lag}]] [list 0.0 $w [expr {$w / $lag}]]
+        lappend rhs {*}$y
+    }
+    modelfit::least_squares $rows $rhs
+}
+
+proc modelfit::arm_cost {arm logs} {
+    set log_tau [lindex $logs 0]
+    if {$log_tau < log(1e-14) || $log_tau > log(1e-7)} { return 1e300 }
+    set tau [expr {exp($log_tau)}]
+    if {[catch {modelfit::arm_linear $arm $tau} linear]} { return 1e300 }
+    lassign $linear g c c_branch
+    if {$g < 0.0 || $c < 0.0 || $c_branch <= 0.0} { return 1e300 }
+    set sum 0.0
+    foreach pair $arm {
+        lassign $pair freq y
+        set error [cx::sub [modelfit::arm_y $freq $g $c $c_branch [expr {$tau / $c_branch}]] $y]
+        set sum [expr {$sum + pow([cx::abs $error], 2)}]
+    }
+    return $sum
+}
+
+# The bypass network from a sweep of the transistors in bypass. The transfer admittances are
+# averaged, because the network is reciprocal, and the series conductance is their real
+# least-squares fit.
+proc modelfit::bypass_fit {points} {
+    set conductance 0.0
+    set arm_in {}
+    set arm_out {}
+    foreach point $points {
+        lassign $point freq y11 y12 y21 y22
+        set across [cx::mul {0.5 0.0} [cx::add $y12 $y21]]
+        set conductance [expr {$conductance - [lindex $across 0] / [llength $points]}]
+        lappend arm_in [list $freq [cx::add $y11 $across]]
+        lappend arm_out [list $freq [cx::add $y22 $across]]
+    }
+    if {$conductance <= 0.0} { error "the bypass sweep gives no series conductance ($conductance S)" }
+    set input [modelfit::arm_fit $arm_in rfin]
+    set output [modelfit::arm_fit $arm_out rfout]
+    dict create bypass_r_series [expr {1.0 / $conductance}] \
+        bypass_g_in [dict get $input g] bypass_c_in [dict get $input c] \
+        bypass_c_in_branch [dict get $input c_branch] bypass_r_in_branch [dict get $input r_branch] \
+        bypass_g_out [dict get $output g] bypass_c_out [dict get $output c] \
+        bypass_c_out_branch [dict get $output c_branch] bypass_r_out_branch [dict get $output r_branch]
 }
 
 # Equivalent input noise from the input-referred density at three source resistances:
@@ -534,12 +626,18 @@ proc modelfit::read_tones {path start stop} {
     list $first $second $step
 }
 
+# Two-port points of a run folder's forward and reverse sweeps, the files named PREFIXforward.txt
+# and PREFIXreverse.txt
+proc modelfit::read_twoport {folder {prefix ""}} {
+    modelfit::twoport [modelfit::read_sweep [file join $folder ${prefix}forward.txt]] \
+        [modelfit::read_sweep [file join $folder ${prefix}reverse.txt]]
+}
+
 # The transistors' fit: reads forward.txt, reverse.txt, noise_r10.txt, noise_r50.txt,
-# noise_r250.txt and steps.txt in folder, and returns the model's parameters as a dict
+# noise_r250.txt and steps.txt (high gain) and bypass_forward.txt and bypass_reverse.txt (bypass) in
+# folder, and returns the model's parameters for both modes as a dict
 proc modelfit::fit_folder {folder freq} {
-    set forward [modelfit::read_sweep [file join $folder forward.txt]]
-    set reverse [modelfit::read_sweep [file join $folder reverse.txt]]
-    set params [modelfit::small_signal [modelfit::twoport $forward $reverse]]
+    set params [modelfit::small_signal [modelfit::read_twoport $folder]]
 
     set steps [table::read_wrdata [file join $folder steps.txt]]
     dict set params v_limit [modelfit::limit_fit $params $freq [compression::ip1db $steps]]
@@ -548,7 +646,7 @@ proc modelfit::fit_folder {folder freq} {
     foreach rs {10 50 250} {
         lappend runs [list $rs [table::at [table::read_wrdata [file join $folder noise_r$rs.txt]] $freq]]
     }
-    dict merge $params [modelfit::noise_fit $runs]
+    dict merge $params [modelfit::noise_fit $runs] [modelfit::bypass_fit [modelfit::read_twoport $folder bypass_]]
 }
 
 # Two-tone intercept from a run folder: tones.txt (two outputs on an even grid) and

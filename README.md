@@ -204,9 +204,10 @@ draws the routed block into doc/lna_ctrl.png.
 `make model` compiles the Verilog-A model with OpenVAF into build/model/lna.osdi and fits its typical card,
 build/model/lna_model.spice, to the extracted core's own runs at tt (doc/model.rst shows how a deck loads
 them). `make views` writes the views that a user of the block takes away, into build/views: for each locked
-corner a Touchstone file lna_CORNER.s2p from the extracted core (0.1 to 20 GHz, with the amplifier's four
-noise parameters from 0.7 to 4.2 GHz in its noise section) and the model card lna_CORNER_model.spice fitted at
-that corner, beside lna.osdi. `make test-views` reads them back in Tcl and in scikit-rf, and loads each card
+corner Touchstone files lna_CORNER.s2p and lna_CORNER_bypass.s2p from the extracted core (0.1 to 20 GHz,
+with the amplifier's four noise parameters from 0.7 to 4.2 GHz in their noise sections, M1's gate resistance
+included in high gain) and the model card lna_CORNER_model.spice for both modes fitted at that corner, beside
+lna.osdi. `make test-views` reads them back in Tcl and in scikit-rf, and loads each card
 with the compiled model to compare its S21 at 2.4 GHz with the Touchstone file's. `make datasheet`
 writes doc/datasheet.md and its plots from the last `signoff run` under build/signoff, so it comes after
 `make check`.
@@ -226,7 +227,8 @@ forward path, and white input noise as a correlated voltage and current. Its par
 the model bench fits them at each corner to sp, .noise and compression runs of the extracted core, and
 checks the model against the same transistors (row model at tt, and the project row model_s21, which holds
 the model's own S21 at 2.4 GHz to 12 dB at every corner, so that the planted stage-2 feedback fault shows in
-the model too).
+the model too). In bypass (the instance parameter bypass=1) it is a passive pi network fitted from 0.7 to
+4.2 GHz to the transistors' bypass run, with its resistors' thermal noise (project row model_bypass at tt).
 
 The model covers small-signal behaviour from 0.5 to 6 GHz, compression at 2.4 GHz and the noise at 2.4 GHz.
 It does not cover the noise figure's rise with frequency (its noise is white, so it reads low at 4.2 GHz),
