@@ -117,6 +117,11 @@ OpenROAD flow on two cores and reads the routed block: 77 s user and 9 s system 
 GNU time (`tclsh flow/flow.tcl`, working tree before commit 7bf842c). The stage-1 mismatch samples moved from
 the five-copy stages deck (24 CPU s and 2.4 GB a run at ss_hot) to a one-copy deck (10 CPU s and 0.47 GB).
 
+The whole `.ci/run` on a clean clone of commit 48759d0, with shared/ beside it and an empty HOME, alone on the
+8-core machine, took 17 min 3 s of wall time and 4018 CPU seconds (3848 user and 170 system, children
+included, GNU time). In `signoff run signoff/lna.toml` the spec group took 509 s and the faults, seven of
+them, 335 s (its output).
+
 Layout checks
 =============
 

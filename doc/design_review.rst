@@ -5,11 +5,11 @@ The plan was read against the specification for faults that a worked case can sh
 second reading added three cases (C1 to C3), a review of the first design added R11 to R17 and a review of the
 revised plan R18 to R22. C4 was found while the cascade check was built, and a review of the drawn design and of
 the plan for the bypass mode added R23 to R32. A review of the bypass as built added R33 to R41, of which R34,
-R39 and R40 are mended here with the control logic. The table gives each failing case, its severity, the fix or the reason for none, and
-the test or run that covers it. Figures of signoff/lna.toml are from the extracted core and the rest from the
-schematic, on commit 84b061e or later; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt`, "op" the
-bench of that name in signoff/lna_schematic.toml, and "scratch copy" a copy of the project changed for one run
-and not kept.
+R39 and R40 are mended along with the control logic, and C6 was met while the logic was co-simulated. The table
+gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+Figures of signoff/lna.toml are from the extracted core and the rest from the schematic, on commit 84b061e or
+later; "sp tt" means `signoff sim signoff/lna.toml sp --corner tt`, "op" the bench of that name in
+signoff/lna_schematic.toml, and "scratch copy" a copy of the project changed for one run and not kept.
 
 .. list-table::
    :header-rows: 1
@@ -324,3 +324,13 @@ and not kept.
      - The project row model_s21 holds the model's own S21 at 2.4 GHz to the specification's 12 dB at every
        corner. The clean model reads 12.73 dB least (ff_hot); with the fault it falls to 10.30 dB there.
      - fault stage2_feedback_quarter_model (caught by model_s21 at ff_hot, 10.30 dB); model at every corner
+   * - C6
+     - In the co-simulated mode bench, adc_bridge inputs with a band between in_low and in_high gave the
+       logic an unknown level on every clock edge, and Verilog counts 0 to X and X to 1 as two rising edges.
+       The start-up wait halved and a request to bypass left mute low, so rfin swung 319 mV peak to peak.
+     - serious: the bench showed a fault of its own as the logic's
+     - The inputs cross one threshold at vdd/2 and the clock stays in the digital domain. The bench measures
+       each control edge at the pins and fails when one lies more than a quarter cycle from the logic's
+       schedule; the greatest offset over the eight corners is 3.84 ns (ss_cold), the buffers' and route's
+       delay (doc/failures.rst, "Clock edges counted twice in the co-simulation").
+     - mode at every corner (control_edge_error_ns, unmuted_bypass_ns, open_path_ns)

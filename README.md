@@ -99,69 +99,85 @@ noise budget, the midpoint current), and signoff/lna_core.toml the drawn core's 
 figures are small-signal estimates from .noise, with the noise of M1's gate resistance added from its finger
 geometry (doc/design_review.rst, case C3).
 
-The amplifier works at every corner and crossing on the extracted core: start-up, stability of the whole and
-of each stage (also on the mismatch samples), compression, power and the transient gain. Three rows of the
-specification are still missed. The noise figure at 4.2 GHz is 4.66 dB at tt and 5.8 to 6.4 dB at the hot
-corners against 4.5 dB, and is met only at the cold ones; doc/noise.rst gives the budget at every corner and
-why the floor sits where it does at 85 C. S11 misses at ss_hot (-4.75 dB), where stage 1's DC-coupled loop
-runs at 6.4 mA from 1.62 V, and S21 misses at ff_hot (10.86 dB), where the fast devices lose output
-resistance at low VDS. The midpoint inductor keeps the value that the formula gives from the extracted
-capacitances, 6.81 nH, but it cannot lower the noise figure in this stage: M2's source sits near 1/gm2, so the
-inductor resonates with C1 alone and turns the midpoint current, and the damping that stage 1 needs shorts
-it. Its cost against a short is 0.04 dB (doc/noise.rst). The attempts behind each miss are in
-doc/failures.rst, and the layout in doc/layout.rst.
+The figures in this section come from the run that the tables below name (commit 48759d0). The amplifier
+works at every corner and crossing on the extracted core: start-up, stability of the whole and of each stage
+(also on the mismatch samples), compression, power and the transient gain. Three rows of the specification
+are still missed, each recorded as out of reach. The noise figure at 4.2 GHz is 4.73 dB at tt and 5.9 to
+6.5 dB at the hot corners against 4.5 dB, and is met only at the cold ones (4.36 dB at ff_lowv_cold);
+doc/noise.rst gives the budget at every corner and why the floor sits where it does at 85 C. S11 misses at
+ss_hot (-4.46 dB), where stage 1's DC-coupled loop runs at 6.4 mA from 1.62 V, and since the bypass mode also
+at ss_cold (-5.89 dB, row s11_ss_cold). S21 misses at ff_hot (10.44 dB), where the fast devices lose output
+resistance at low VDS. Guard rows hold each of these rows at the corners where it is met. The midpoint
+inductor keeps the value that the formula gives from the extracted capacitances, 6.81 nH, but it cannot
+lower the noise figure in this stage: M2's source sits near 1/gm2, so the inductor resonates with C1 alone
+and turns the midpoint current, and the damping that stage 1 needs shorts it. Its cost against a short is
+0.04 dB (doc/noise.rst). The attempts behind each miss are in doc/failures.rst and doc/attempts/, and the
+layout in doc/layout.rst.
 
 The noise figure of the two stages cascaded from their own fitted noise parameters agrees with .noise on the
-whole amplifier within 1e-4 dB at every corner (doc/cascade.rst), and the Verilog-A model, fitted at each
-corner, follows the extracted core's S21 at 2.4 GHz within 0.2 dB; its two-tone IIP3 at tt is -8.9 dBm
-(doc/model.rst). doc/datasheet.md is the datasheet, generated from the same runs.
+whole amplifier within 0.002 dB at every corner (doc/cascade.rst), and the Verilog-A model, fitted at each
+corner, follows the extracted core's S21 at 2.4 GHz within 0.16 dB at tt and its bypass S21 within 0.03 dB;
+its two-tone IIP3 at tt is -8.9 dBm (doc/model.rst). In bypass, S21 reads -8.14 to -5.66 dB and S11 -6.52 dB
+at worst, both out of reach in this topology. lna_ctrl meets its testbench, its slack at both corners and
+its routing checks, and every mode change is met at every corner with the logic co-simulated.
+doc/datasheet.md is the datasheet, generated from the same runs.
 
 <!-- results: made by doc/results.tcl from the sign-off runs; do not edit by hand -->
 ### signoff/lna.toml, every row of the specification, on the extracted core
 
-From `signoff run signoff/lna.toml` on commit 5cec658, 2026-12-24 19:54 UTC, verdict OPEN.
+From `signoff run signoff/lna.toml` on commit 48759d0, 2026-12-25 00:34 UTC, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21, least from 0.7 to 4.2 GHz, transistors | at least 12 | 10.46 | dB | ff_hot | 10.46 | 17.206 | missed |
+| S21, least from 0.7 to 4.2 GHz, transistors | at least 12 | 10.442 | dB | ff_hot | 10.442 | 17.206 | missed |
 | S21, least from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at least 12 | 15.387 | dB | tt sample 18 | 15.387 | 15.828 | met |
-| noise figure, greatest from 0.7 to 4.2 GHz, 50 ohm source at 290 K, small-signal estimate from .noise, transistors | at most 4.5 | 6.5244 | dB | ff_hot | 3.782 | 6.5244 | missed |
+| noise figure, greatest from 0.7 to 4.2 GHz, 50 ohm source at 290 K, small-signal estimate from .noise, transistors | at most 4.5 | 6.5278 | dB | ff_hot | 3.782 | 6.5278 | missed |
 | noise figure at 4.2 GHz less that at 2 GHz, small-signal estimate from .noise, transistors | at most 0.8 | 0.6435 | dB | tt | 0.6435 | 0.6435 | met |
-| S11, greatest from 0.7 to 4.2 GHz, transistors | at most -6 | -4.4486 | dB | ss_hot | -10.663 | -4.4486 | missed |
+| S11, greatest from 0.7 to 4.2 GHz, transistors | at most -6 | -4.4551 | dB | ss_hot | -10.662 | -4.4551 | missed |
 | input 1 dB compression at 2.4 GHz, transient, transistors | at least -22 | -20.913 | dBm | ff_highrc_cold | -20.913 | -13.061 | met |
-| Rollett K, least from 10 MHz to 20 GHz, transistors | at least 1 | 6.6895 |  | ss_cold | 6.6895 | 15.343 | met |
+| Rollett K, least from 10 MHz to 20 GHz, transistors | at least 1 | 6.6975 |  | ss_cold | 6.6975 | 15.356 | met |
 | \|delta\|, greatest from 10 MHz to 20 GHz, transistors | at most 1 | 0.99685 |  | ff_cold | 0.99242 | 0.99685 | met |
 | supply power after start-up, from a transient, transistors | at most 34 | 33.491 | mW | tt | 33.491 | 33.491 | met |
 | transient gain at 2.4 GHz after power-up, typical, transistors | at least 12 | 17.356 | dB | tt | 17.356 | 17.356 | met |
 | transient gain at 2.4 GHz after power-up, every corner, transistors | at least 12 | 12.298 | dB | ff_hot | 12.298 | 19.22 | met |
-| time from the end of the supply ramp until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.5641 | us | ss_cold ramp_us=1 | 0 | 6.5641 | met |
-| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.3556 |  | ss_cold | 1.3556 | 1.5432 | met |
-| Rollett K of the output stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.0938 |  | ff_highrc_cold | 1.0938 | 1.6235 | met |
-| cascade noise figure from chain correlation matrices against .noise, greatest difference at 2 and 4.2 GHz | at most 0.3 | 0.005817 | dB | ff_hot | 4e-05 | 0.005817 | met |
+| time from the end of the supply ramp until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.5223 | us | ss_cold ramp_us=1 | 0 | 6.5223 | met |
+| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.3556 |  | ss_cold | 1.3556 | 1.5433 | met |
+| Rollett K of the output stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.0938 |  | ff_highrc_cold | 1.0938 | 1.6245 | met |
+| cascade noise figure from chain correlation matrices against .noise, greatest difference at 2 and 4.2 GHz | at most 0.3 | 0.001749 | dB | ss_lowrc_hot | 3.6e-05 | 0.001749 | met |
 | Verilog-A model's S21 at 2.4 GHz against the transistors, typical | at most 0.5 | 0.1539 | dB | tt | 0.1539 | 0.1539 | met |
 | IIP3 at 2.4 GHz, two-tone on the Verilog-A model | at least -10 | -8.883 | dBm | tt | -8.883 | -8.883 | met (stretch) |
 | noise figure at 4.2 GHz, small-signal estimate from .noise, typical, transistors | at most 3.5 | 4.7333 | dB | tt | 4.7333 | 4.7333 | missed (stretch) |
 | noise figure at 4.2 GHz with the midpoint inductor shorted, less that as built, transistors | at least 0.1 | -0.0402 | dB | tt | -0.0402 | -0.0402 | missed |
 | midpoint inductor over the value of L = (C1 + C2)/(w^2 C1 C2) at 4 GHz, transistors | at least 0.95, at most 1.05 | 1.0083 |  | tt | 1.0083 | 1.0083 | met |
 | S11, greatest from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at most -6 | -7.329 | dB | tt sample 5 | -8.5043 | -7.329 | met |
-| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, fixed-seed mismatch run at ss_hot, transistors | at least 1 | 1.3709 |  | ss_hot sample 5 | 1.3709 | 1.385 | met |
-| Verilog-A model's own S21 at 2.4 GHz, fitted at each corner to the extracted transistors | at least 12 | 12.515 | dB | ff_hot | 12.515 | 19.418 | met |
-| S21 in bypass, least from 0.7 to 4.2 GHz, transistors | at least -4 | -7.7604 | dB | ss_lowrc_hot | -7.7604 | -5.8044 | missed |
-| S21 in bypass, least from 0.7 to 4.2 GHz, aim, transistors | at least -3 | -7.7604 | dB | ss_lowrc_hot | -7.7604 | -5.8044 | missed (stretch) |
-| S11 in bypass, greatest from 0.7 to 4.2 GHz, transistors | at most -8 | -6.5631 | dB | ss_cold | -6.7867 | -6.5631 | missed |
-| S11 in bypass, greatest from 0.7 to 4.2 GHz, aim, transistors | at most -10 | -6.5631 | dB | ss_cold | -6.7867 | -6.5631 | missed (stretch) |
-| input 1 dB compression in bypass at 2.4 GHz, transient, transistors | at least 0 | 9.834 | dBm | ss_hot | 9.834 | 12.188 | met |
-| supply current in bypass, from the mode-change transient after the amplifier has run, transistors | at most 0.1 | 0.03509 | mA | ff_hot | 5e-05 | 0.03509 | met |
-| S21 with mute asserted and the amplifier running, greatest from 0.7 to 4.2 GHz, transistors | at most -12 | -19.798 | dB | ss_hot | -24.411 | -19.798 | met |
-| time from the end of the en edge until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.8243 | us | ss_cold en_edge_ns=1 | 2.0898 | 6.8243 | met |
-| time from the request to bypass until the supply current stays below 0.1 mA, transistors | at most 1 | 0.8364 | us | ff_hot | 0.4284 | 0.8364 | met |
-| time from the request to high gain (or from reset) until the supply current stays within 2 % of its final value, greater of the two, transistors | at most 12 | 10.247 | us | ss_cold | 7.178 | 10.247 | met |
-| gain at 2.4 GHz at each mode's deadline against the same mode settled, greatest difference, transistors | at most 0.5 | 0.0377 | dB | ss_cold | 0.0023 | 0.0377 | met |
-| peak to peak at rfin with no tone, from reset through both changes, transistors | at most 100 | 63.942 | mV | ff_highrc_cold | 36.481 | 63.942 | met |
+| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, fixed-seed mismatch run at ss_hot, transistors | at least 1 | 1.3708 |  | ss_hot sample 5 | 1.3708 | 1.385 | met |
+| Verilog-A model's own S21 at 2.4 GHz, fitted at each corner to the extracted transistors | at least 12 | 12.511 | dB | ff_hot | 12.511 | 19.418 | met |
+| Verilog-A model's S21 in bypass at 2.4 GHz against the transistors in bypass, typical | at most 0.5 | 0.0242 | dB | tt | 0.0242 | 0.0242 | met |
+| S21, least from 0.7 to 4.2 GHz, at the corners where s21 is met, transistors | at least 12 | 13.54 | dB | ff_lowv_cold | 13.54 | 17.206 | met |
+| noise figure, greatest from 0.7 to 4.2 GHz, at the corners where nf is met, small-signal estimate from .noise, transistors | at most 4.5 | 4.3557 | dB | ff_lowv_cold | 3.782 | 4.3557 | met |
+| S11, greatest from 0.7 to 4.2 GHz, at the corners where s11 is met, transistors | at most -6 | -6.6133 | dB | ff_hot | -10.662 | -6.6133 | met |
+| S11, greatest from 0.7 to 4.2 GHz, at ss_cold, transistors | at most -6 | -5.8924 | dB | ss_cold | -5.8924 | -5.8924 | missed |
+| S21 in bypass, least from 0.7 to 4.2 GHz, transistors | at least -4 | -8.1382 | dB | ss_lowrc_hot | -8.1382 | -5.6558 | missed |
+| S21 in bypass, least from 0.7 to 4.2 GHz, aim, transistors | at least -3 | -8.1382 | dB | ss_lowrc_hot | -8.1382 | -5.6558 | missed (stretch) |
+| S21 in bypass, least from 0.7 to 4.2 GHz, against its recorded floor, transistors | at least -8.5 | -8.1382 | dB | ss_lowrc_hot | -8.1382 | -5.6558 | met |
+| S11 in bypass, greatest from 0.7 to 4.2 GHz, transistors | at most -8 | -6.5231 | dB | ff_highrc_cold | -6.7474 | -6.5231 | missed |
+| S11 in bypass, greatest from 0.7 to 4.2 GHz, aim, transistors | at most -10 | -6.5231 | dB | ff_highrc_cold | -6.7474 | -6.5231 | missed (stretch) |
+| input 1 dB compression in bypass at 2.4 GHz, transient, transistors | at least 0 | 9.118 | dBm | ss_hot | 9.118 | 12.697 | met |
+| supply current in bypass, from the mode-change transient after the amplifier has run, lna_ctrl co-simulated with the transistors | at most 0.1 | 0.03509 | mA | ff_hot | 5e-05 | 0.03509 | met |
+| S21 with mute asserted and the amplifier running, greatest from 0.7 to 4.2 GHz, transistors | at most -12 | -19.483 | dB | ss_hot | -24.033 | -19.483 | met |
+| time from the end of the en edge until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.5037 | us | ss_cold en_edge_ns=1 | 2.035 | 6.5037 | met |
+| time from the request to bypass until the supply current stays below 0.1 mA, lna_ctrl co-simulated with the transistors | at most 1 | 0.8234 | us | ff_hot | 0.4147 | 0.8234 | met |
+| time from the request to high gain (or from reset) until the supply current stays within 2 % of its final value, greater of the two, lna_ctrl co-simulated with the transistors | at most 12 | 10.252 | us | ss_cold | 7.184 | 10.252 | met |
+| gain at 2.4 GHz at each mode's deadline against the same mode settled, greatest difference, lna_ctrl co-simulated with the transistors | at most 0.5 | 0.0364 | dB | ss_cold | 0.0023 | 0.0364 | met |
+| peak to peak at rfin with no tone, from reset through both changes, lna_ctrl co-simulated with the transistors | at most 100 | 75.042 | mV | ff_highrc_cold | 30.561 | 75.042 | met |
+| failed checks of lna_ctrl against the testbench's reference and forbidden states, every case at 19.2 and 52 MHz, RTL | at most 0 | 0 |  | tt | 0 | 0 | met |
+| mode control logic, worst setup slack at 52 MHz, ss 1.60 V 100 C, 5 % derate, routed with max RC | at least 0 | 11.959 | ns | tt | 11.959 | 11.959 | met |
+| mode control logic, worst hold slack, ff 1.95 V -40 C, 5 % derate, routed with min RC | at least 0 | 0.202 | ns | tt | 0.202 | 0.202 | met |
+| mode control logic, detailed-route DRC, antenna and unrouted-net violations of the routed block | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 ### signoff/lna_schematic.toml, figures that need the schematic's devices
 
-From `signoff run signoff/lna_schematic.toml` on commit 5cec658, 2026-12-24 20:08 UTC, verdict PASS.
+From `signoff run signoff/lna_schematic.toml` on commit 48759d0, 2026-12-25 00:40 UTC, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -174,11 +190,11 @@ From `signoff run signoff/lna_schematic.toml` on commit 5cec658, 2026-12-24 20:0
 
 ### signoff/lna_core.toml, the drawn core alone: DRC, LVS and one row
 
-From `signoff run signoff/lna_core.toml` on commit 5cec658, 2026-12-24 20:07 UTC, verdict PASS.
+From `signoff run signoff/lna_core.toml` on commit 48759d0, 2026-12-25 00:39 UTC, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21 of the amplifier around the extracted core, least from 0.7 to 4.2 GHz | at least 12 | 14.063 | dB | ss_hot | 14.063 | 16.048 | met |
+| S21 of the amplifier around the extracted core, least from 0.7 to 4.2 GHz | at least 12 | 14.083 | dB | ss_hot | 14.083 | 16.048 | met |
 <!-- end of results -->
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.

@@ -47,14 +47,73 @@ The amplifier, lna, with the inductor and the interstage join in place:
 
 ## Modes
 
-The control logic sets one of two modes. Every row of the specification is judged in high gain, except the rows of the bypass, bypass_compression, mute, enable and mode benches, which the Run column names.
+The control logic sets one of two modes. Every row of the amplifier is judged in high gain, except the rows of the bypass, bypass_compression, mute, enable and mode benches, which the Run column names.
 
 | Mode | en | mute | byp | byp_n | Operation |
 |---|---|---|---|---|---|
-| high gain | 1 | 0 | 0 | 1 | amplifier running, bypass open with its line grounded |
-| bypass | 0 | 1 | 1 | 0 | amplifier powered down and muted, rfin joined to rfout through the series switches |
+| high gain | vdd | 0 | 0 | vdd | amplifier running, bypass open with its line grounded |
+| bypass | 0 | vdd | vdd | 0 | amplifier powered down and muted, rfin joined to rfout through the series switches |
 
-The logic inputs take 0 and 1.8 V levels, and every testbench drives them through 1 kohm. The logic changes mode in an order that never lets the closed bypass join rfin and rfout around a running stage 2. To bypass, mute rises first, byp and byp_n follow a cycle later and en falls a cycle after that. To high gain, en rises first, the bypass opens once the amplifier has had its start-up wait and mute falls a cycle later. The mode bench drives this order, and its rows judge the time each change takes and the kick at rfin.
+The control pins swing from 0 to vdd, and every testbench drives them through 1 kohm. The mode bench drives them from lna_ctrl itself, in the order that the next section gives, and its rows judge the time each change takes and the kick at rfin.
+
+## Control logic
+
+lna_ctrl (rtl/lna_ctrl.sv) sets the mode. It takes the receiver's gain-step request, which may change at any time, and drives en, mute, byp and byp_n in an order that never closes the bypass around an unmuted amplifier and never leaves the signal path open. It is synthesised on sky130hd through the stock OpenROAD flow. Every output comes straight from a flip-flop, so the pins do not glitch.
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| clk | input | reference clock, 19.2 to 52 MHz |
+| rst_n | input | asynchronous reset, active low and released on the clock. Hold it low while the supply ramps. |
+| gain_step | input | 1 requests bypass and 0 high gain, asynchronous |
+| settle[9:0] | input | start-up wait in clock cycles, from en rising to the bypass opening |
+| en | output | to lna's en, 1 runs the amplifier |
+| mute | output | to lna's mute, 1 silences stage 2 |
+| byp | output | to lna's byp, 1 closes the bypass |
+| byp_n | output | to lna's byp_n, the complement of byp |
+| ready | output | 1 once the requested mode is reached, 0 while a change is under way |
+
+### Changing mode
+
+A change to bypass takes three clock cycles. mute rises first, which silences stage 2. On the next cycle byp rises and byp_n falls, which closes the bypass, and on the cycle after that en falls and ready rises.
+
+A change to high gain starts with en rising while mute and byp are still high, so the amplifier starts up muted with the bypass closed. settle + 1 cycles later byp falls and byp_n rises, and mute falls on the next cycle. ready rises UNMUTE_CYCLES + 1 = 9 cycles after mute falls. Note that ready does not wait for the amplifier. Stage 2 goes on settling for some microseconds after mute is released (timing diagram below), and the row mode_change_high_gain judges the whole change.
+
+Reset (rst_n low) puts the outputs into the muted bypass state at once: en, byp_n and ready low, mute and byp high. Once rst_n is released, the logic runs the sequence to high gain whatever gain_step is, and only then follows gain_step.
+
+gain_step and the release of rst_n each pass through two flip-flops, so the first output edge comes two to three clock cycles after gain_step changes. gain_step is read as a level, and only while ready is high. A change during a sequence is acted on when the sequence ends, and a pulse that is gone by then is ignored.
+
+### Clock and start-up wait
+
+The reference clock may run from 19.2 to 52 MHz. settle counts clock cycles, so it must be set for the clock in use. The mode bench's settle = 208 gives 4 us at 52 MHz, and the same wait needs settle = 77 at 19.2 MHz.
+
+### Timing diagram
+
+![lna_ctrl driving the extracted core](datasheet_controls.png)
+
+The diagram comes from the mode bench's run at tt in build/signoff/lna. lna_ctrl's RTL runs in Icarus, co-simulated with the extracted core through ngspice's d_cosim, and each output drives its pin through one of the kit's buf_2 cells and 1 kohm. The clock runs at 52 MHz with settle = 208. rst_n is released at 2 us, gain_step rises at 16 us and falls at 20 us, and the run ends at 34 us. The left panels show the change to bypass and the right panels the change to high gain, each timed from its gain_step edge (dashed). On the right, byp and mute fall one cycle apart, which the scale does not resolve. The sequence after reset is the same as the change to high gain. The rows mode_change_bypass and mode_change_high_gain judge the time that each change takes.
+
+### Verification and the routed block
+
+The logic's figures come from two benches of signoff/lna.toml that no process, supply or temperature corner bears on, so signoff runs each of them once, at tt. The ctrl bench simulates the RTL in Icarus against its self-checking testbench, every case at 19.2 and 52 MHz, so its source is RTL. The flow bench runs the stock OpenROAD flow and reads the routed block, so its source is routed logic. The rows that judge these figures give the timing corners.
+
+| Figure | Value | Unit | Meaning | Source | Run |
+|---|---|---|---|---|---|
+| ctrl_failures | 0 |  | failed checks against the testbench's reference and forbidden states | RTL | lna, ctrl |
+| ctrl_cases | 18 |  | cases run, at both clocks together | RTL | lna, ctrl |
+| ctrl_setup_slack_ns | 11.959 | ns | worst setup slack at 52 MHz, slow Liberty corner with max RC | routed logic | lna, flow |
+| ctrl_hold_slack_ns | 0.202 | ns | worst hold slack, fast Liberty corner with min RC | routed logic | lna, flow |
+| ctrl_violations | 0 |  | DRC, antenna and routing violations together | routed logic | lna, flow |
+| ctrl_drc_violations | 0 |  | detailed router's DRC violations | routed logic | lna, flow |
+| ctrl_antenna_violations | 0 |  | antenna violations | routed logic | lna, flow |
+| ctrl_routing_violations | 0 |  | nets of two or more pins with no wire | routed logic | lna, flow |
+| ctrl_area_um2 | 4900.0 | um^2 | die area | routed logic | lna, flow |
+| ctrl_cells | 167 |  | cells with a signal output, so fill, decap, tap and diode cells are left out | routed logic | lna, flow |
+
+The amplifier's power row and supply currents count lna's own supply alone, so the logic's power is in neither.
+
+![routed lna_ctrl](lna_ctrl.png)
+
+The picture of the routed block is drawn by `make flow` from the GDS of its own flow run in build/flow (doc/layout_png.py), not from the sign-off run.
 
 ## Operating conditions
 
@@ -73,14 +132,14 @@ The supply range is 1.62 to 1.98 V and the temperature range is -40 to 85 C. Eve
 
 ## Sign-off runs
 
-Every figure below comes from these runs. The runs do not record their commit, so the commit is taken from git when the datasheet is generated (5cec658), and the files that each run hashed into its report.json are compared with that tree. Any file listed as changed means that the figures belong to an earlier state of the design. The time of each report is that of its report.json file.
+Every figure below comes from these runs. The runs do not record their commit, so the commit is taken from git when the datasheet is generated (48759d0), and the files that each run hashed into its report.json are compared with that tree. Any file listed as changed means that the figures belong to an earlier state of the design. The time of each report is that of its report.json file.
 
 | Configuration | Report written | Verdict | Files hashed by the run | Changed since |
 |---|---|---|---|---|
-| signoff/lna.toml | 2026-12-24 20:07 UTC | OPEN | 61 | none |
-| signoff/lna_schematic.toml | 2026-12-24 20:08 UTC | PASS | 12 | none |
+| signoff/lna.toml | 2026-12-25 00:39 UTC | OPEN | 69 | none |
+| signoff/lna_schematic.toml | 2026-12-25 00:40 UTC | PASS | 12 | none |
 
-The rows of signoff/lna.toml are judged on the C-only extraction of lna_core, with the midpoint inductor and the interstage estimate of circuits/lna.spice around it, so their source is extracted. The rows of signoff/lna_schematic.toml need the schematic's devices and are judged on the schematic. Rows whose bench simulates the Verilog-A model have the model as source. Noise figures are small-signal estimates from .noise with a 50 ohm source at 290 K, and the noise of M1's gate resistance is added from its finger geometry.
+The rows of signoff/lna.toml are judged on the C-only extraction of lna_core, with the midpoint inductor and the interstage estimate of circuits/lna.spice around it, so their source is extracted. The rows of signoff/lna_schematic.toml need the schematic's devices and are judged on the schematic. Rows whose bench simulates the Verilog-A model have the model as source, and the control logic's rows have RTL or routed logic. Noise figures are small-signal estimates from .noise with a 50 ohm source at 290 K, and the noise of M1's gate resistance is added from its finger geometry.
 
 ## Supply current
 
@@ -99,45 +158,55 @@ Stage currents come from the op bench on the schematic (M1 for stage 1, M3 for s
 
 ## Specification
 
-Worst is the row's figure at the corner or sample given under Where, and Best the other end of its range over the corners and samples. A row that is not met reads unmet. Stretch rows are printed but gate nothing. Run names the configuration and the bench whose figure the row judges.
+Worst is the row's figure at the corner or sample given under Where, and Best the other end of its range over the corners and samples. A row that is not met reads unmet, and out of reach is added where its configuration records three attempts at it under doc/attempts. Stretch rows are printed but gate nothing. Run names the configuration and the bench whose figure the row judges.
 
 | Row | Limit | Worst | Where | Best | Unit | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| S21, least from 0.7 to 4.2 GHz, transistors | at least 12 | 10.46 | ff_hot | 17.206 | dB | unmet | extracted | lna, sp |
+| S21, least from 0.7 to 4.2 GHz, transistors | at least 12 | 10.442 | ff_hot | 17.206 | dB | unmet, out of reach | extracted | lna, sp |
 | S21, least from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at least 12 | 15.387 | tt sample 18 | 15.828 | dB | met | extracted | lna, sp |
-| noise figure, greatest from 0.7 to 4.2 GHz, 50 ohm source at 290 K, small-signal estimate from .noise, transistors | at most 4.5 | 6.5244 | ff_hot | 3.782 | dB | unmet | extracted | lna, noise |
+| noise figure, greatest from 0.7 to 4.2 GHz, 50 ohm source at 290 K, small-signal estimate from .noise, transistors | at most 4.5 | 6.5278 | ff_hot | 3.782 | dB | unmet, out of reach | extracted | lna, noise |
 | noise figure at 4.2 GHz less that at 2 GHz, small-signal estimate from .noise, transistors | at most 0.8 | 0.6435 | tt | 0.6435 | dB | met | extracted | lna, noise |
-| S11, greatest from 0.7 to 4.2 GHz, transistors | at most -6 | -4.4486 | ss_hot | -10.663 | dB | unmet | extracted | lna, sp |
+| S11, greatest from 0.7 to 4.2 GHz, transistors | at most -6 | -4.4551 | ss_hot | -10.662 | dB | unmet, out of reach | extracted | lna, sp |
 | input 1 dB compression at 2.4 GHz, transient, transistors | at least -22 | -20.913 | ff_highrc_cold | -13.061 | dBm | met | extracted | lna, compression |
-| Rollett K, least from 10 MHz to 20 GHz, transistors | at least 1 | 6.6895 | ss_cold | 15.343 |  | met | extracted | lna, stability |
+| Rollett K, least from 10 MHz to 20 GHz, transistors | at least 1 | 6.6975 | ss_cold | 15.356 |  | met | extracted | lna, stability |
 | \|delta\|, greatest from 10 MHz to 20 GHz, transistors | at most 1 | 0.99685 | ff_cold | 0.99242 |  | met | extracted | lna, stability |
 | supply power after start-up, from a transient, transistors | at most 34 | 33.491 | tt | 33.491 | mW | met | extracted | lna, function |
 | transient gain at 2.4 GHz after power-up, typical, transistors | at least 12 | 17.356 | tt | 17.356 | dB | met | extracted | lna, function |
 | transient gain at 2.4 GHz after power-up, every corner, transistors | at least 12 | 12.298 | ff_hot | 19.22 | dB | met | extracted | lna, function |
-| time from the end of the supply ramp until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.5641 | ss_cold ramp_us=1 | 0 | us | met | extracted | lna, function |
-| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.3556 | ss_cold | 1.5432 |  | met | extracted | lna, stages |
-| Rollett K of the output stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.0938 | ff_highrc_cold | 1.6235 |  | met | extracted | lna, stages |
-| cascade noise figure from chain correlation matrices against .noise, greatest difference at 2 and 4.2 GHz | at most 0.3 | 0.005817 | ff_hot | 4e-05 | dB | met | extracted | lna, cascade |
+| time from the end of the supply ramp until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.5223 | ss_cold ramp_us=1 | 0 | us | met | extracted | lna, function |
+| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.3556 | ss_cold | 1.5433 |  | met | extracted | lna, stages |
+| Rollett K of the output stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.0938 | ff_highrc_cold | 1.6245 |  | met | extracted | lna, stages |
+| cascade noise figure from chain correlation matrices against .noise, greatest difference at 2 and 4.2 GHz | at most 0.3 | 0.001749 | ss_lowrc_hot | 3.6e-05 | dB | met | extracted | lna, cascade |
 | Verilog-A model's S21 at 2.4 GHz against the transistors, typical | at most 0.5 | 0.1539 | tt | 0.1539 | dB | met | model | lna, model |
 | IIP3 at 2.4 GHz, two-tone on the Verilog-A model | at least -10 | -8.883 | tt | -8.883 | dBm | met (stretch) | model | lna, model |
 | noise figure at 4.2 GHz, small-signal estimate from .noise, typical, transistors | at most 3.5 | 4.7333 | tt | 4.7333 | dB | unmet (stretch) | extracted | lna, noise |
-| noise figure at 4.2 GHz with the midpoint inductor shorted, less that as built, transistors | at least 0.1 | -0.0402 | tt | -0.0402 | dB | unmet | extracted | lna, noise |
+| noise figure at 4.2 GHz with the midpoint inductor shorted, less that as built, transistors | at least 0.1 | -0.0402 | tt | -0.0402 | dB | unmet, out of reach | extracted | lna, noise |
 | midpoint inductor over the value of L = (C1 + C2)/(w^2 C1 C2) at 4 GHz, transistors | at least 0.95, at most 1.05 | 1.0083 | tt | 1.0083 |  | met | extracted | lna, stages |
 | S11, greatest from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at most -6 | -7.329 | tt sample 5 | -8.5043 | dB | met | extracted | lna, sp |
-| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, fixed-seed mismatch run at ss_hot, transistors | at least 1 | 1.3709 | ss_hot sample 5 | 1.385 |  | met | extracted | lna, stages |
-| Verilog-A model's own S21 at 2.4 GHz, fitted at each corner to the extracted transistors | at least 12 | 12.515 | ff_hot | 19.418 | dB | met | model | lna, model |
-| S21 in bypass, least from 0.7 to 4.2 GHz, transistors | at least -4 | -7.7604 | ss_lowrc_hot | -5.8044 | dB | unmet | extracted | lna, bypass |
-| S21 in bypass, least from 0.7 to 4.2 GHz, aim, transistors | at least -3 | -7.7604 | ss_lowrc_hot | -5.8044 | dB | unmet (stretch) | extracted | lna, bypass |
-| S11 in bypass, greatest from 0.7 to 4.2 GHz, transistors | at most -8 | -6.5631 | ss_cold | -6.7867 | dB | unmet | extracted | lna, bypass |
-| S11 in bypass, greatest from 0.7 to 4.2 GHz, aim, transistors | at most -10 | -6.5631 | ss_cold | -6.7867 | dB | unmet (stretch) | extracted | lna, bypass |
-| input 1 dB compression in bypass at 2.4 GHz, transient, transistors | at least 0 | 9.834 | ss_hot | 12.188 | dBm | met | extracted | lna, bypass_compression |
-| supply current in bypass, from the mode-change transient after the amplifier has run, transistors | at most 0.1 | 0.03509 | ff_hot | 5e-05 | mA | met | extracted | lna, mode |
-| S21 with mute asserted and the amplifier running, greatest from 0.7 to 4.2 GHz, transistors | at most -12 | -19.798 | ss_hot | -24.411 | dB | met | extracted | lna, mute |
-| time from the end of the en edge until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.8243 | ss_cold en_edge_ns=1 | 2.0898 | us | met | extracted | lna, enable |
-| time from the request to bypass until the supply current stays below 0.1 mA, transistors | at most 1 | 0.8364 | ff_hot | 0.4284 | us | met | extracted | lna, mode |
-| time from the request to high gain (or from reset) until the supply current stays within 2 % of its final value, greater of the two, transistors | at most 12 | 10.247 | ss_cold | 7.178 | us | met | extracted | lna, mode |
-| gain at 2.4 GHz at each mode's deadline against the same mode settled, greatest difference, transistors | at most 0.5 | 0.0377 | ss_cold | 0.0023 | dB | met | extracted | lna, mode |
-| peak to peak at rfin with no tone, from reset through both changes, transistors | at most 100 | 63.942 | ff_highrc_cold | 36.481 | mV | met | extracted | lna, mode |
+| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, fixed-seed mismatch run at ss_hot, transistors | at least 1 | 1.3708 | ss_hot sample 5 | 1.385 |  | met | extracted | lna, stage1 |
+| Verilog-A model's own S21 at 2.4 GHz, fitted at each corner to the extracted transistors | at least 12 | 12.511 | ff_hot | 19.418 | dB | met | model | lna, model |
+| Verilog-A model's S21 in bypass at 2.4 GHz against the transistors in bypass, typical | at most 0.5 | 0.0242 | tt | 0.0242 | dB | met | model | lna, model |
+| S21, least from 0.7 to 4.2 GHz, at the corners where s21 is met, transistors | at least 12 | 13.54 | ff_lowv_cold | 17.206 | dB | met | extracted | lna, sp |
+| noise figure, greatest from 0.7 to 4.2 GHz, at the corners where nf is met, small-signal estimate from .noise, transistors | at most 4.5 | 4.3557 | ff_lowv_cold | 3.782 | dB | met | extracted | lna, noise |
+| S11, greatest from 0.7 to 4.2 GHz, at the corners where s11 is met, transistors | at most -6 | -6.6133 | ff_hot | -10.662 | dB | met | extracted | lna, sp |
+| S11, greatest from 0.7 to 4.2 GHz, at ss_cold, transistors | at most -6 | -5.8924 | ss_cold | -5.8924 | dB | unmet | extracted | lna, sp |
+| S21 in bypass, least from 0.7 to 4.2 GHz, transistors | at least -4 | -8.1382 | ss_lowrc_hot | -5.6558 | dB | unmet, out of reach | extracted | lna, bypass |
+| S21 in bypass, least from 0.7 to 4.2 GHz, aim, transistors | at least -3 | -8.1382 | ss_lowrc_hot | -5.6558 | dB | unmet (stretch) | extracted | lna, bypass |
+| S21 in bypass, least from 0.7 to 4.2 GHz, against its recorded floor, transistors | at least -8.5 | -8.1382 | ss_lowrc_hot | -5.6558 | dB | met | extracted | lna, bypass |
+| S11 in bypass, greatest from 0.7 to 4.2 GHz, transistors | at most -8 | -6.5231 | ff_highrc_cold | -6.7474 | dB | unmet, out of reach | extracted | lna, bypass |
+| S11 in bypass, greatest from 0.7 to 4.2 GHz, aim, transistors | at most -10 | -6.5231 | ff_highrc_cold | -6.7474 | dB | unmet (stretch) | extracted | lna, bypass |
+| input 1 dB compression in bypass at 2.4 GHz, transient, transistors | at least 0 | 9.118 | ss_hot | 12.697 | dBm | met | extracted | lna, bypass_compression |
+| supply current in bypass, from the mode-change transient after the amplifier has run, lna_ctrl co-simulated with the transistors | at most 0.1 | 0.03509 | ff_hot | 5e-05 | mA | met | extracted | lna, mode |
+| S21 with mute asserted and the amplifier running, greatest from 0.7 to 4.2 GHz, transistors | at most -12 | -19.483 | ss_hot | -24.033 | dB | met | extracted | lna, mute |
+| time from the end of the en edge until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.5037 | ss_cold en_edge_ns=1 | 2.035 | us | met | extracted | lna, enable |
+| time from the request to bypass until the supply current stays below 0.1 mA, lna_ctrl co-simulated with the transistors | at most 1 | 0.8234 | ff_hot | 0.4147 | us | met | extracted | lna, mode |
+| time from the request to high gain (or from reset) until the supply current stays within 2 % of its final value, greater of the two, lna_ctrl co-simulated with the transistors | at most 12 | 10.252 | ss_cold | 7.184 | us | met | extracted | lna, mode |
+| gain at 2.4 GHz at each mode's deadline against the same mode settled, greatest difference, lna_ctrl co-simulated with the transistors | at most 0.5 | 0.0364 | ss_cold | 0.0023 | dB | met | extracted | lna, mode |
+| peak to peak at rfin with no tone, from reset through both changes, lna_ctrl co-simulated with the transistors | at most 100 | 75.042 | ff_highrc_cold | 30.561 | mV | met | extracted | lna, mode |
+| failed checks of lna_ctrl against the testbench's reference and forbidden states, every case at 19.2 and 52 MHz, RTL | at most 0 | 0 | tt | 0 |  | met | RTL | lna, ctrl |
+| mode control logic, worst setup slack at 52 MHz, ss 1.60 V 100 C, 5 % derate, routed with max RC | at least 0 | 11.959 | tt | 11.959 | ns | met | routed logic | lna, flow |
+| mode control logic, worst hold slack, ff 1.95 V -40 C, 5 % derate, routed with min RC | at least 0 | 0.202 | tt | 0.202 | ns | met | routed logic | lna, flow |
+| mode control logic, detailed-route DRC, antenna and unrouted-net violations of the routed block | at most 0 | 0 | tt | 0 |  | met | routed logic | lna, flow |
 | least VDS - VDSAT of M1, M2 and M3 at the operating point, schematic | at least 0.1 | 0.1135 | ff_highrc_cold | 0.25455 | V | met | schematic | lna_schematic, op |
 | M3's current over its replica's, 20 by design, schematic | at least 19.6, at most 20.4 | 20.234 | ss_cold | 19.793 |  | met | schematic | lna_schematic, op |
 | sigma over mean of M3's current over its replica's on the fixed-seed mismatch run at typical, schematic | at most 0.03 | 0.0198 | tt, sigma/mean of 30 samples | 0.0198 |  | met | schematic | lna_schematic, op |
@@ -151,11 +220,11 @@ These are the extracted core's figures from the same run.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_lowrc_hot | ff_lowv_cold | ff_highrc_cold |
 |---|---|---|---|---|---|---|---|---|
-| S21, least from 0.7 to 4.2 GHz (dB) | 15.67 | 14.06 | 15.89 | 16.05 | 10.46 | 13.68 | 13.54 | 17.21 |
-| S11, greatest from 0.7 to 4.2 GHz (dB) | -7.76 | -4.45 | -5.89 | -10.66 | -6.63 | -7.51 | -9.27 | -6.98 |
-| NF, greatest from 0.7 to 4.2 GHz (dB) | 4.73 | 5.96 | 4.16 | 3.91 | 6.52 | 5.92 | 4.36 | 3.78 |
+| S21, least from 0.7 to 4.2 GHz (dB) | 15.67 | 14.08 | 15.89 | 16.05 | 10.44 | 13.69 | 13.54 | 17.21 |
+| S11, greatest from 0.7 to 4.2 GHz (dB) | -7.76 | -4.46 | -5.89 | -10.66 | -6.61 | -7.52 | -9.27 | -6.98 |
+| NF, greatest from 0.7 to 4.2 GHz (dB) | 4.73 | 5.96 | 4.16 | 3.91 | 6.53 | 5.92 | 4.36 | 3.78 |
 | input P1dB at 2.4 GHz (dBm) | -17.84 | -19.41 | -19.68 | -16.80 | -13.06 | -17.16 | -14.49 | -20.91 |
-| K, least from 10 MHz to 20 GHz | 7.72 | 7.35 | 6.69 | 9.04 | 15.34 | 9.47 | 11.56 | 7.10 |
+| K, least from 10 MHz to 20 GHz | 7.72 | 7.36 | 6.70 | 9.03 | 15.36 | 9.48 | 11.57 | 7.09 |
 | transient gain at 2.4 GHz (dB) | 17.36 | 16.94 | 18.11 | 17.13 | 12.30 | 15.30 | 14.77 | 19.22 |
 
 ## Plots
@@ -188,7 +257,10 @@ The Verilog-A model is judged by these rows of the table above:
 |---|---|---|---|
 | Verilog-A model's S21 at 2.4 GHz against the transistors, typical | at most 0.5 dB | 0.1539 dB | met |
 | IIP3 at 2.4 GHz, two-tone on the Verilog-A model | at least -10 dBm | -8.883 dBm | met (stretch) |
-| Verilog-A model's own S21 at 2.4 GHz, fitted at each corner to the extracted transistors | at least 12 dB | 12.515 dB | met |
+| Verilog-A model's own S21 at 2.4 GHz, fitted at each corner to the extracted transistors | at least 12 dB | 12.511 dB | met |
+| Verilog-A model's S21 in bypass at 2.4 GHz against the transistors in bypass, typical | at most 0.5 dB | 0.0242 dB | met |
+
+The model also has the bypass state. Its bypass row compares the model's S21 in bypass at 2.4 GHz with the extracted core's at the same corner.
 
 The model bench printed these figures at tt:
 
@@ -208,9 +280,15 @@ The model bench printed these figures at tt:
 | iip3_level_dbm | -40.0 |
 | iip3_fundamental_slope | 0.982 |
 | iip3_im3_slope | 2.960 |
+| bypass_s21_transistor_db | -5.2435 |
+| bypass_s21_model_db | -5.2677 |
+| bypass_model_error_db | 0.0242 |
+| bypass_band_error_db | 0.0312 |
+| bypass_nf_transistor_db | 4.2536 |
+| bypass_nf_model_db | 4.6866 |
 
 The model is a behavioural two-port fitted at each corner to the extracted core: small signal from 0.5 to 6 GHz, compression at 2.4 GHz and white input noise fitted at 2.4 GHz, so its noise figure reads low at 4.2 GHz. It has no supply, bias or temperature of its own, and says nothing about stability out of band. doc/model.rst gives its equations and scope.
 
 ## Views
 
-`make views` writes the views of this block into build/views. For each of the five locked corners there is a Touchstone file, lna_CORNER.s2p, with the extracted core's S-parameters from 0.1 to 20 GHz and the amplifier's four noise parameters from 0.7 to 4.2 GHz in its noise section. Beside it is the model card lna_CORNER_model.spice fitted at that corner, and the compiled model lna.osdi, which ngspice loads with pre_osdi. The noise parameters come from .noise runs at seven source impedances, fitted by least squares (doc/cascade.rst).
+`make views` writes the views of this block into build/views. For each of the five locked corners there is a Touchstone file, lna_CORNER.s2p, with the extracted core's S-parameters from 0.1 to 20 GHz and the amplifier's four noise parameters from 0.7 to 4.2 GHz in its noise section, and beside it lna_CORNER_bypass.s2p with the same for the bypass mode. The high-gain noise parameters include M1's gate resistance as the noise bench adds it. The model card lna_CORNER_model.spice, fitted at that corner, holds both modes (bypass=1 on the instance selects the bypass), and the compiled model lna.osdi is loaded by ngspice with pre_osdi. The noise parameters come from .noise runs at seven source impedances, fitted by least squares (doc/cascade.rst).
