@@ -1,5 +1,5 @@
-# Command bench: the control pins driven in the logic's order through reset, a change to bypass and a
-# change back, with the 2.4 GHz tone only in short windows
+# Command bench: lna_ctrl co-simulated with the amplifier through reset, a change to bypass and a change
+# back, with the 2.4 GHz tone only in short windows
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches ngspice.tcl]
