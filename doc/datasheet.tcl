@@ -511,17 +511,10 @@ proc datasheet::rtl_pin_table {path module meanings} {
 # mode_controls.txt: ngspice wrdata of v(en) v(mute) v(byp) idd v(in), each vector after a time column
 # of its own. Returns {time en mute byp idd} points.
 proc datasheet::read_controls {path} {
-    set text [string trim [read_text $path]]
-    if {$text eq ""} { error "$path holds no points" }
     set points {}
     set number 0
-    foreach line [split $text \n] {
+    foreach fields [table::read_rows $path 10 "ten columns of wrdata output"] {
         incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 10} { error "$path:$number: [llength $fields] columns, not 10" }
-        foreach field $fields {
-            if {![string is double -strict $field]} { error "$path:$number: '$field' is not a number" }
-        }
         set time [lindex $fields 0]
         foreach column {2 4 6 8} {
             if {[lindex $fields $column] != $time} { error "$path:$number: the time columns differ" }

@@ -114,7 +114,7 @@ test datasheet-controls-columns {a mode_controls.txt line with a column missing 
     set lines [split [datasheet::read_text [file join $cases mode_controls.txt]] \n]
     lset lines 3 [lrange [lindex $lines 3] 0 end-1]
     datasheet::read_controls [makeFile [join $lines \n] short_line.txt]
-} -returnCodes error -match glob -result {*short_line.txt:4: 9 columns, not 10}
+} -returnCodes error -match glob -result {*short_line.txt:4: '*' is not ten columns of wrdata output}
 
 test datasheet-controls-time {a mode_controls.txt line whose time columns differ fails} -body {
     set lines [split [datasheet::read_text [file join $cases mode_controls.txt]] \n]
