@@ -280,9 +280,8 @@ signoff/lna_schematic.toml, and "scratch copy" a copy of the project changed for
      - s11, nf and s21 are out of reach as whole rows, so a corner where they are met can regress with CI
        green.
      - serious
-     - Guard rows hold each at its met corners with the same limit: s21_met_corners (seven corners),
-       nf_met_corners (the four cold ones), s11_met_corners (six) and s11_ss_cold, which is in
-       signoff/pending at -5.89 dB. The fault interstage_estimate_tenfold (the interstage wiring estimate
+     - Guard rows hold each at its met corners with the same limit: s21_met_corners (every corner but
+       ff_hot), nf_met_corners (the four cold ones) and s11_met_corners (every corner but ss_hot). The fault interstage_estimate_tenfold (the interstage wiring estimate
        typed as 300 fF) loses S11 at tt (-5.67 dB), ff_hot (-5.26 dB) and ff_highrc_cold (-5.28 dB), where
        s11 itself cannot fail, and names s11_met_corners (sp with --samples 0 on a patched copy, working tree
        before commit 0b3cb5f).
@@ -334,3 +333,8 @@ signoff/lna_schematic.toml, and "scratch copy" a copy of the project changed for
        schedule; the greatest offset over the eight corners is 3.84 ns (ss_cold), the buffers' and route's
        delay (doc/failures.rst, "Clock edges counted twice in the co-simulation").
      - mode at every corner (control_edge_error_ns, unmuted_bypass_ns, open_path_ns)
+   * - C7
+     - S11 missed at ss, 1.98 V, 85 C (-5.52 dB) and tt, 1.62 V, 85 C (-5.96 dB), which no corner ran.
+     - serious
+     - Made corners. CIN 9 pF and RF1 214 ohm give -6.08 and -6.53 dB.
+     - sp (s11_met_corners)

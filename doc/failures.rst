@@ -342,3 +342,17 @@ bench on the logic alone gave each edge where lna_ctrl's cycle count puts it. Th
 digital domain (d_osc), because an analog pulse source set four breakpoints a cycle and took the run from
 about 18,000 to 80,000 points. The mode bench now checks each control edge at the pins against the
 schedule that places its fine steps, and fails when one lies more than a quarter cycle away.
+
+Input match at the hot crossings
+--------------------------------
+Two crossings of the specification's ranges that no corner ran missed S11: slow devices with high passives
+at 1.98 V and 85 C read -5.52 dB at 4.2 GHz and typical devices at 1.62 V and 85 C -5.96 dB (sp, extracted,
+commit dd395cc). At 85 C gm1 falls, and with slow devices RF1 runs 23 % above its typical value, so stage 1's
+input resistance rises at the top of the band, 42 - j57 ohm at 4.2 GHz at the first. The cascode's headroom
+is no part of it there, since the supply is 1.98 V. Scratch edits of the extracted netlist showed where the
+margin sat: taking CIN's 127 fF bottom plate off rfin was worth 0.93 dB at that crossing, CC's 77 fF at s2_in
+0.67 dB and M1's 44 fF of gate wiring 0.34 dB. Both crossings are now corners (ss_highv_hot and tt_lowv_hot),
+CIN is 9 pF in six units of 30 by 25 um (84 fF at rfin) and RF1 is 214 ohm, and S11 reads -6.08 and -6.53 dB
+there and -6.49 dB at ss_cold (spec check, working tree after commit dd395cc). The five attempts are in
+doc/attempts/s11_9_* to s11_13_*. A smaller CIN raises the noise figure at 0.7 GHz, and four 30 um units took
+ff_lowv_cold over 4.5 dB.

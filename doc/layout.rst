@@ -8,9 +8,8 @@ simulates. The midpoint inductor is not drawn; lm_a and lm_b come out on met5 at
 
 .. image:: layout.png
 
-The core is 2.29e5 um2 (`signoff run signoff/lna_core.toml` on commit 5cec658; 2.28e5 um2 with the headers in
-5 um fingers, on the working tree after commit 9ad5fe1). Stage 1 stands as one column at the upper left, from
-the bottom: CIN (eight 30 um units, rfin on its bottom-plate bus to the left edge), M1 with XHOLD and stage
+The core is 2.13e5 um2 (`signoff run signoff/lna_core.toml` on the working tree after commit dd395cc). Stage 1 stands as one column at the upper left, from
+the bottom: CIN (six units of 30 by 25 um, rfin on its bottom-plate bus to the left edge), M1 with XHOLD and stage
 1's inverter nfet beside it, the damping resistor, M2, the four RD1 strips, a channel that carries top1, and
 the six supply headers XH1 in one row with the inverter's pfet, each of 20 um fingers. RF1 stands beside M1
 from the g1 bus to s1_out. Stage 2 is one row to its right with its arrays above it (CC, COUT and CF2, each

@@ -640,9 +640,10 @@ proc stage1_block {x y} {
     set m1_fingers 80
     set m2_fingers 60
     set unit 30
-    set input_cap {2 4}
+    set input_cap {2 3}
+    set input_l 25
     set gate2_cap {1 3}
-    set feedback {generic 2 9.0}
+    set feedback {generic 2 8.64}
     set damping {generic 52.8 1.65}
     set gate2_res {0p35 0.35 1}
     set load {5p73 5.73 6.2}
@@ -653,7 +654,7 @@ proc stage1_block {x y} {
 
     # input coupling and M2's gate decoupling
     set base [expr {$y + 4.0}]
-    lassign [mim xcin $unit $unit {*}$input_cap [expr {$x + 3.0}] $base] cin_left cin_right g1_bus rfin_bus
+    lassign [mim xcin $unit $input_l {*}$input_cap [expr {$x + 3.0}] $base] cin_left cin_right g1_bus rfin_bus
     path m4 0.8 0 $rfin_bus $cin_left $rfin_bus
     set x_cg2 [expr {$cin_right + 5.0}]
     lassign [mim xcg2 $unit $unit {*}$gate2_cap $x_cg2 $base] cg2_left cg2_right g2_bus vss_bus

@@ -99,25 +99,25 @@ noise budget, the midpoint current), and signoff/lna_core.toml the drawn core's 
 figures are small-signal estimates from .noise, with the noise of M1's gate resistance added from its finger
 geometry (doc/design_review.rst, case C3).
 
-The figures in this section come from the run that the tables below name (commit 48759d0). The amplifier
-works at every corner and crossing on the extracted core: start-up, stability of the whole and of each stage
-(also on the mismatch samples), compression, power and the transient gain. Three rows of the specification
-are still missed, each recorded as out of reach. The noise figure at 4.2 GHz is 4.73 dB at tt and 5.9 to
-6.5 dB at the hot corners against 4.5 dB, and is met only at the cold ones (4.36 dB at ff_lowv_cold);
-doc/noise.rst gives the budget at every corner and why the floor sits where it does at 85 C. S11 misses at
-ss_hot (-4.46 dB), where stage 1's DC-coupled loop runs at 6.4 mA from 1.62 V, and since the bypass mode also
-at ss_cold (-5.89 dB, row s11_ss_cold). S21 misses at ff_hot (10.44 dB), where the fast devices lose output
+The figures in this section come from the run that the tables below name (commit 48759d0). The amplifier works
+at every corner and crossing on the extracted core: start-up, stability of the whole and of each stage (also
+on the mismatch samples), compression, power and the transient gain. Three rows of the specification are still
+missed, each recorded as out of reach. The noise figure at 4.2 GHz is 4.75 dB at tt and 5.2 to 6.6 dB at the
+hot corners against 4.5 dB, and is met only at the cold ones (4.42 dB at ff_lowv_cold); doc/noise.rst gives
+the budget at every corner and why the floor sits where it does at 85 C. S11 misses at ss_hot alone (-4.88
+dB), where stage 1's DC-coupled loop runs at 6.4 mA from 1.62 V. Where it is met, the least margin is at slow
+devices, 1.98 V and 85 C (-6.08 dB). S21 misses at ff_hot (10.37 dB), where the fast devices lose output
 resistance at low VDS. Guard rows hold each of these rows at the corners where it is met. The midpoint
-inductor keeps the value that the formula gives from the extracted capacitances, 6.81 nH, but it cannot
-lower the noise figure in this stage: M2's source sits near 1/gm2, so the inductor resonates with C1 alone
-and turns the midpoint current, and the damping that stage 1 needs shorts it. Its cost against a short is
-0.04 dB (doc/noise.rst). The attempts behind each miss are in doc/failures.rst and doc/attempts/, and the
-layout in doc/layout.rst.
+inductor is 6.81 nH, within 2 % of the value that the formula gives from the extracted capacitances (row
+lm_sizing), but it cannot lower the noise figure in this stage: M2's source sits near 1/gm2, so the inductor
+resonates with C1 alone and turns the midpoint current, and the damping that stage 1 needs shorts it. Its cost
+against a short is 0.04 dB (doc/noise.rst). The attempts behind each miss are in doc/failures.rst and
+doc/attempts/, and the layout in doc/layout.rst.
 
 The noise figure of the two stages cascaded from their own fitted noise parameters agrees with .noise on the
-whole amplifier within 0.002 dB at every corner (doc/cascade.rst), and the Verilog-A model, fitted at each
-corner, follows the extracted core's S21 at 2.4 GHz within 0.16 dB at tt and its bypass S21 within 0.03 dB;
-its two-tone IIP3 at tt is -8.9 dBm (doc/model.rst). In bypass, S21 reads -8.14 to -5.66 dB and S11 -6.52 dB
+whole amplifier within 0.005 dB at every corner (doc/cascade.rst), and the Verilog-A model, fitted at each
+corner, follows the extracted core's S21 at 2.4 GHz within 0.11 dB at tt and its bypass S21 within 0.03 dB;
+its two-tone IIP3 at tt is -8.7 dBm (doc/model.rst). In bypass, S21 reads -8.01 to -5.54 dB and S11 -6.96 dB
 at worst, both out of reach in this topology. lna_ctrl meets its testbench, its slack at both corners and
 its routing checks, and every mode change is met at every corner with the logic co-simulated.
 doc/datasheet.md is the datasheet, generated from the same runs.
@@ -207,7 +207,7 @@ first if build/ has no GDS):
     make typ
 
 `make corners CORNER=ss VDD=1.62 TEMP=85` runs the benches at one corner, plain `make corners` at every corner
-and crossing with the mismatch runs, and `make crossings` at the three crossings alone. `make layout` draws
+and crossing with the mismatch runs, and `make crossings` at the five crossings alone. `make layout` draws
 lna_core and runs its DRC, LVS and extraction (signoff/lna_core.toml). `make test` runs the tests of the
 measurement code with the scikit-rf cross-check. `make check` is the test command: the tests, then
 `signoff run` on every configuration in signoff/, then the pending list. CI (.ci/run) runs it and then
