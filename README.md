@@ -61,14 +61,16 @@ synthesisable SystemVerilog for the sky130hd cells, put through the stock OpenRO
 | gain_step | input | 1 requests bypass; asynchronous, through a two-flop synchroniser |
 | settle[9:0] | input | start-up wait in clock cycles (208 gives 4 us at 52 MHz) |
 | en, mute, byp, byp_n | output | to lna, straight from flip-flops |
-| ready | output | the requested mode has been reached |
+| ready | output | the control sequence has ended; after a change to high gain stage 2 goes on settling (see the datasheet) |
 
 Each step takes one clock cycle. To bypass, mute rises, then byp and byp_n switch, then en falls and ready
 rises. To high gain, en rises with mute still high, the start-up wait of settle + 1 cycles passes, byp and
 byp_n switch back, then mute falls, and ready rises nine cycles later. Reset gives the muted bypass state and
 then runs the sequence to high gain. A request is taken only in a settled mode, so one that changes during a
-sequence is taken when the sequence ends. Stage 2 needs about 3 us after mute falls, which the 12 us
-deadline of the high-gain change covers.
+sequence is taken when the sequence ends. After mute falls, stage 2 takes up to 6.17 us until the supply
+current stays within 2 % of its final value (ss_cold, from the mute edge and the settled time that the mode
+bench measures, in the run that the results tables name), which the 12 us deadline of the high-gain change
+covers.
 
 The logic's testbench (benches/lna_ctrl_tb.sv, run by the ctrl bench) checks every output on every cycle
 against an event-level reference and checks the forbidden combinations on every output change, over reset,
