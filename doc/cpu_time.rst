@@ -122,6 +122,12 @@ The whole `.ci/run` on a clean clone of commit 48759d0, with shared/ beside it a
 included, GNU time). In `signoff run signoff/lna.toml` the spec group took 509 s and the faults, seven of
 them, 335 s (its output).
 
+With the two hot crossings as corners (ten in all), the whole `.ci/run` on a clean clone of commit 4b7327b,
+run the same way on another 8-core machine, took 33 min 25 s of wall time and 7736 CPU seconds (7465 user and
+271 system); the spec group took 950 s and the faults 728 s. That machine is slower: the cascade bench at tt
+alone took 82 CPU seconds there (`signoff sim signoff/lna.toml cascade --corner tt` under GNU time), against
+33.6 above.
+
 Layout checks
 =============
 

@@ -101,7 +101,7 @@ noise budget, the midpoint current), and signoff/lna_core.toml the drawn core's 
 figures are small-signal estimates from .noise, with the noise of M1's gate resistance added from its finger
 geometry (doc/design_review.rst, case C3).
 
-The figures in this section come from the run that the tables below name (commit 48759d0). The amplifier works
+The figures in this section come from the run that the tables below name (commit 4b7327b). The amplifier works
 at every corner and crossing on the extracted core: start-up, stability of the whole and of each stage (also
 on the mismatch samples), compression, power and the transient gain. Three rows of the specification are still
 missed, each recorded as out of reach. The noise figure at 4.2 GHz is 4.75 dB at tt and 5.2 to 6.6 dB at the
@@ -127,51 +127,50 @@ doc/datasheet.md is the datasheet, generated from the same runs.
 <!-- results: made by doc/results.tcl from the sign-off runs; do not edit by hand -->
 ### signoff/lna.toml, every row of the specification, on the extracted core
 
-From `signoff run signoff/lna.toml` on commit 48759d0, 2026-12-25 00:34 UTC, verdict OPEN.
+From `signoff run signoff/lna.toml` on commit 4b7327b, 2026-12-25 11:00 UTC, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21, least from 0.7 to 4.2 GHz, transistors | at least 12 | 10.442 | dB | ff_hot | 10.442 | 17.206 | missed |
-| S21, least from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at least 12 | 15.387 | dB | tt sample 18 | 15.387 | 15.828 | met |
-| noise figure, greatest from 0.7 to 4.2 GHz, 50 ohm source at 290 K, small-signal estimate from .noise, transistors | at most 4.5 | 6.5278 | dB | ff_hot | 3.782 | 6.5278 | missed |
-| noise figure at 4.2 GHz less that at 2 GHz, small-signal estimate from .noise, transistors | at most 0.8 | 0.6435 | dB | tt | 0.6435 | 0.6435 | met |
-| S11, greatest from 0.7 to 4.2 GHz, transistors | at most -6 | -4.4551 | dB | ss_hot | -10.662 | -4.4551 | missed |
-| input 1 dB compression at 2.4 GHz, transient, transistors | at least -22 | -20.913 | dBm | ff_highrc_cold | -20.913 | -13.061 | met |
-| Rollett K, least from 10 MHz to 20 GHz, transistors | at least 1 | 6.6975 |  | ss_cold | 6.6975 | 15.356 | met |
-| \|delta\|, greatest from 10 MHz to 20 GHz, transistors | at most 1 | 0.99685 |  | ff_cold | 0.99242 | 0.99685 | met |
+| S21, least from 0.7 to 4.2 GHz, transistors | at least 12 | 10.37 | dB | ff_hot | 10.37 | 17.154 | missed |
+| S21, least from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at least 12 | 15.362 | dB | tt sample 21 | 15.362 | 15.761 | met |
+| noise figure, greatest from 0.7 to 4.2 GHz, 50 ohm source at 290 K, small-signal estimate from .noise, transistors | at most 4.5 | 6.5626 | dB | ff_hot | 3.788 | 6.5626 | missed |
+| noise figure at 4.2 GHz less that at 2 GHz, small-signal estimate from .noise, transistors | at most 0.8 | 0.5519 | dB | tt | 0.5519 | 0.5519 | met |
+| S11, greatest from 0.7 to 4.2 GHz, transistors | at most -6 | -4.8774 | dB | ss_hot | -10.072 | -4.8774 | missed |
+| input 1 dB compression at 2.4 GHz, transient, transistors | at least -22 | -20.712 | dBm | ff_highrc_cold | -20.712 | -12.857 | met |
+| Rollett K, least from 10 MHz to 20 GHz, transistors | at least 1 | 6.3422 |  | ss_highv_hot | 6.3422 | 15.294 | met |
+| \|delta\|, greatest from 10 MHz to 20 GHz, transistors | at most 1 | 0.99825 |  | ff_cold | 0.99547 | 0.99825 | met |
 | supply power after start-up, from a transient, transistors | at most 34 | 33.491 | mW | tt | 33.491 | 33.491 | met |
-| transient gain at 2.4 GHz after power-up, typical, transistors | at least 12 | 17.356 | dB | tt | 17.356 | 17.356 | met |
-| transient gain at 2.4 GHz after power-up, every corner, transistors | at least 12 | 12.298 | dB | ff_hot | 12.298 | 19.22 | met |
-| time from the end of the supply ramp until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.5223 | us | ss_cold ramp_us=1 | 0 | 6.5223 | met |
-| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.3556 |  | ss_cold | 1.3556 | 1.5433 | met |
-| Rollett K of the output stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.0938 |  | ff_highrc_cold | 1.0938 | 1.6245 | met |
-| cascade noise figure from chain correlation matrices against .noise, greatest difference at 2 and 4.2 GHz | at most 0.3 | 0.001749 | dB | ss_lowrc_hot | 3.6e-05 | 0.001749 | met |
-| Verilog-A model's S21 at 2.4 GHz against the transistors, typical | at most 0.5 | 0.1539 | dB | tt | 0.1539 | 0.1539 | met |
-| IIP3 at 2.4 GHz, two-tone on the Verilog-A model | at least -10 | -8.883 | dBm | tt | -8.883 | -8.883 | met (stretch) |
-| noise figure at 4.2 GHz, small-signal estimate from .noise, typical, transistors | at most 3.5 | 4.7333 | dB | tt | 4.7333 | 4.7333 | missed (stretch) |
-| noise figure at 4.2 GHz with the midpoint inductor shorted, less that as built, transistors | at least 0.1 | -0.0402 | dB | tt | -0.0402 | -0.0402 | missed |
-| midpoint inductor over the value of L = (C1 + C2)/(w^2 C1 C2) at 4 GHz, transistors | at least 0.95, at most 1.05 | 1.0083 |  | tt | 1.0083 | 1.0083 | met |
-| S11, greatest from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at most -6 | -7.329 | dB | tt sample 5 | -8.5043 | -7.329 | met |
-| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, fixed-seed mismatch run at ss_hot, transistors | at least 1 | 1.3708 |  | ss_hot sample 5 | 1.3708 | 1.385 | met |
-| Verilog-A model's own S21 at 2.4 GHz, fitted at each corner to the extracted transistors | at least 12 | 12.511 | dB | ff_hot | 12.511 | 19.418 | met |
-| Verilog-A model's S21 in bypass at 2.4 GHz against the transistors in bypass, typical | at most 0.5 | 0.0242 | dB | tt | 0.0242 | 0.0242 | met |
-| S21, least from 0.7 to 4.2 GHz, at the corners where s21 is met, transistors | at least 12 | 13.54 | dB | ff_lowv_cold | 13.54 | 17.206 | met |
-| noise figure, greatest from 0.7 to 4.2 GHz, at the corners where nf is met, small-signal estimate from .noise, transistors | at most 4.5 | 4.3557 | dB | ff_lowv_cold | 3.782 | 4.3557 | met |
-| S11, greatest from 0.7 to 4.2 GHz, at the corners where s11 is met, transistors | at most -6 | -6.6133 | dB | ff_hot | -10.662 | -6.6133 | met |
-| S11, greatest from 0.7 to 4.2 GHz, at ss_cold, transistors | at most -6 | -5.8924 | dB | ss_cold | -5.8924 | -5.8924 | missed |
-| S21 in bypass, least from 0.7 to 4.2 GHz, transistors | at least -4 | -8.1382 | dB | ss_lowrc_hot | -8.1382 | -5.6558 | missed |
-| S21 in bypass, least from 0.7 to 4.2 GHz, aim, transistors | at least -3 | -8.1382 | dB | ss_lowrc_hot | -8.1382 | -5.6558 | missed (stretch) |
-| S21 in bypass, least from 0.7 to 4.2 GHz, against its recorded floor, transistors | at least -8.5 | -8.1382 | dB | ss_lowrc_hot | -8.1382 | -5.6558 | met |
-| S11 in bypass, greatest from 0.7 to 4.2 GHz, transistors | at most -8 | -6.5231 | dB | ff_highrc_cold | -6.7474 | -6.5231 | missed |
-| S11 in bypass, greatest from 0.7 to 4.2 GHz, aim, transistors | at most -10 | -6.5231 | dB | ff_highrc_cold | -6.7474 | -6.5231 | missed (stretch) |
-| input 1 dB compression in bypass at 2.4 GHz, transient, transistors | at least 0 | 9.118 | dBm | ss_hot | 9.118 | 12.697 | met |
-| supply current in bypass, from the mode-change transient after the amplifier has run, lna_ctrl co-simulated with the transistors | at most 0.1 | 0.03509 | mA | ff_hot | 5e-05 | 0.03509 | met |
-| S21 with mute asserted and the amplifier running, greatest from 0.7 to 4.2 GHz, transistors | at most -12 | -19.483 | dB | ss_hot | -24.033 | -19.483 | met |
-| time from the end of the en edge until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.5037 | us | ss_cold en_edge_ns=1 | 2.035 | 6.5037 | met |
-| time from the request to bypass until the supply current stays below 0.1 mA, lna_ctrl co-simulated with the transistors | at most 1 | 0.8234 | us | ff_hot | 0.4147 | 0.8234 | met |
+| transient gain at 2.4 GHz after power-up, typical, transistors | at least 12 | 17.129 | dB | tt | 17.129 | 17.129 | met |
+| transient gain at 2.4 GHz after power-up, every corner, transistors | at least 12 | 12.075 | dB | ff_hot | 12.075 | 19.011 | met |
+| time from the end of the supply ramp until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.5238 | us | ss_cold ramp_us=1 | 0 | 6.5238 | met |
+| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.3161 |  | ss_highv_hot | 1.3161 | 1.552 | met |
+| Rollett K of the output stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.0937 |  | ff_highrc_cold | 1.0937 | 1.6244 | met |
+| cascade noise figure from chain correlation matrices against .noise, greatest difference at 2 and 4.2 GHz | at most 0.3 | 0.004882 | dB | tt_lowv_hot | 3.7e-05 | 0.004882 | met |
+| Verilog-A model's S21 at 2.4 GHz against the transistors, typical | at most 0.5 | 0.1086 | dB | tt | 0.1086 | 0.1086 | met |
+| IIP3 at 2.4 GHz, two-tone on the Verilog-A model | at least -10 | -8.708 | dBm | tt | -8.708 | -8.708 | met (stretch) |
+| noise figure at 4.2 GHz, small-signal estimate from .noise, typical, transistors | at most 3.5 | 4.7489 | dB | tt | 4.7489 | 4.7489 | missed (stretch) |
+| noise figure at 4.2 GHz with the midpoint inductor shorted, less that as built, transistors | at least 0.1 | -0.0397 | dB | tt | -0.0397 | -0.0397 | missed |
+| midpoint inductor over the value of L = (C1 + C2)/(w^2 C1 C2) at 4 GHz, transistors | at least 0.95, at most 1.05 | 1.0155 |  | tt | 1.0155 | 1.0155 | met |
+| S11, greatest from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at most -6 | -8.0369 | dB | tt sample 20 | -9.2612 | -8.0369 | met |
+| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, fixed-seed mismatch run at ss_hot, transistors | at least 1 | 1.3764 |  | ss_hot sample 18 | 1.3764 | 1.3915 | met |
+| Verilog-A model's own S21 at 2.4 GHz, fitted at each corner to the extracted transistors | at least 12 | 12.265 | dB | ff_hot | 12.265 | 19.172 | met |
+| Verilog-A model's S21 in bypass at 2.4 GHz against the transistors in bypass, typical | at most 0.5 | 0.0235 | dB | tt | 0.0235 | 0.0235 | met |
+| S21, least from 0.7 to 4.2 GHz, at the corners where s21 is met, transistors | at least 12 | 13.414 | dB | ff_lowv_cold | 13.414 | 17.154 | met |
+| noise figure, greatest from 0.7 to 4.2 GHz, at the corners where nf is met, small-signal estimate from .noise, transistors | at most 4.5 | 4.4245 | dB | ff_lowv_cold | 3.788 | 4.4245 | met |
+| S11, greatest from 0.7 to 4.2 GHz, at the corners where s11 is met, transistors | at most -6 | -6.08 | dB | ss_highv_hot | -10.072 | -6.08 | met |
+| S21 in bypass, least from 0.7 to 4.2 GHz, transistors | at least -4 | -8.0121 | dB | ss_lowrc_hot | -8.0121 | -5.5437 | missed |
+| S21 in bypass, least from 0.7 to 4.2 GHz, aim, transistors | at least -3 | -8.0121 | dB | ss_lowrc_hot | -8.0121 | -5.5437 | missed (stretch) |
+| S21 in bypass, least from 0.7 to 4.2 GHz, against its recorded floor, transistors | at least -8.5 | -8.0121 | dB | ss_lowrc_hot | -8.0121 | -5.5437 | met |
+| S11 in bypass, greatest from 0.7 to 4.2 GHz, transistors | at most -8 | -6.9567 | dB | ff_highrc_cold | -7.2504 | -6.9567 | missed |
+| S11 in bypass, greatest from 0.7 to 4.2 GHz, aim, transistors | at most -10 | -6.9567 | dB | ff_highrc_cold | -7.2504 | -6.9567 | missed (stretch) |
+| input 1 dB compression in bypass at 2.4 GHz, transient, transistors | at least 0 | 9.091 | dBm | ss_hot | 9.091 | 12.672 | met |
+| supply current in bypass, from the mode-change transient after the amplifier has run, lna_ctrl co-simulated with the transistors | at most 0.1 | 0.0351 | mA | ff_hot | 5e-05 | 0.0351 | met |
+| S21 with mute asserted and the amplifier running, greatest from 0.7 to 4.2 GHz, transistors | at most -12 | -18.506 | dB | ss_highv_hot | -24.128 | -18.506 | met |
+| time from the end of the en edge until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.5141 | us | ss_cold en_edge_ns=1 | 2.0447 | 6.5141 | met |
+| time from the request to bypass until the supply current stays below 0.1 mA, lna_ctrl co-simulated with the transistors | at most 1 | 0.8331 | us | ff_hot | 0.4151 | 0.8331 | met |
 | time from the request to high gain (or from reset) until the supply current stays within 2 % of its final value, greater of the two, lna_ctrl co-simulated with the transistors | at most 12 | 10.252 | us | ss_cold | 7.184 | 10.252 | met |
-| gain at 2.4 GHz at each mode's deadline against the same mode settled, greatest difference, lna_ctrl co-simulated with the transistors | at most 0.5 | 0.0364 | dB | ss_cold | 0.0023 | 0.0364 | met |
-| peak to peak at rfin with no tone, from reset through both changes, lna_ctrl co-simulated with the transistors | at most 100 | 75.042 | mV | ff_highrc_cold | 30.561 | 75.042 | met |
+| gain at 2.4 GHz at each mode's deadline against the same mode settled, greatest difference, lna_ctrl co-simulated with the transistors | at most 0.5 | 0.0248 | dB | ss_highv_hot | 0.0022 | 0.0248 | met |
+| peak to peak at rfin with no tone, from reset through both changes, lna_ctrl co-simulated with the transistors | at most 100 | 62.983 | mV | ff_highrc_cold | 22.625 | 62.983 | met |
 | failed checks of lna_ctrl against the testbench's reference and forbidden states, every case at 19.2 and 52 MHz, RTL | at most 0 | 0 |  | tt | 0 | 0 | met |
 | mode control logic, worst setup slack at 52 MHz, ss 1.60 V 100 C, 5 % derate, routed with max RC | at least 0 | 11.959 | ns | tt | 11.959 | 11.959 | met |
 | mode control logic, worst hold slack, ff 1.95 V -40 C, 5 % derate, routed with min RC | at least 0 | 0.202 | ns | tt | 0.202 | 0.202 | met |
@@ -179,24 +178,24 @@ From `signoff run signoff/lna.toml` on commit 48759d0, 2026-12-25 00:34 UTC, ver
 
 ### signoff/lna_schematic.toml, figures that need the schematic's devices
 
-From `signoff run signoff/lna_schematic.toml` on commit 48759d0, 2026-12-25 00:40 UTC, verdict PASS.
+From `signoff run signoff/lna_schematic.toml` on commit 4b7327b, 2026-12-25 11:13 UTC, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | least VDS - VDSAT of M1, M2 and M3 at the operating point, schematic | at least 0.1 | 0.1135 | V | ff_highrc_cold | 0.1135 | 0.25455 | met on the schematic |
 | M3's current over its replica's, 20 by design, schematic | at least 19.6, at most 20.4 | 20.234 |  | ss_cold | 19.793 | 20.234 | met on the schematic |
-| sigma over mean of M3's current over its replica's on the fixed-seed mismatch run at typical, schematic | at most 0.03 | 0.0198 |  | tt, sigma/mean of 30 samples | 0.0198 | 0.0198 | met on the schematic |
+| sigma over mean of M3's current over its replica's on the fixed-seed mismatch run at typical, schematic | at most 0.03 | 0.023257 |  | tt, sigma/mean of 30 samples | 0.023257 | 0.023257 | met on the schematic |
 | shares of the noise budget against F - 1 from .noise, greatest difference at 2 and 4.2 GHz, schematic | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
-| phase of the midpoint current transfer at 4.2 GHz against 0.1 GHz, schematic | at least -45, at most 45 | -9.519 | deg | ss_hot | -9.519 | -4.7692 | met on the schematic |
+| phase of the midpoint current transfer at 4.2 GHz against 0.1 GHz, schematic | at least -45, at most 45 | -9.5162 | deg | ss_hot | -9.5162 | -4.7698 | met on the schematic |
 | phase margin of M3's replica loop, broken for AC at the replica's gate, schematic | at least 60 | 68.95 | deg | ss_cold | 68.95 | 104.92 | met on the schematic |
 
 ### signoff/lna_core.toml, the drawn core alone: DRC, LVS and one row
 
-From `signoff run signoff/lna_core.toml` on commit 48759d0, 2026-12-25 00:39 UTC, verdict PASS.
+From `signoff run signoff/lna_core.toml` on commit 4b7327b, 2026-12-25 11:12 UTC, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21 of the amplifier around the extracted core, least from 0.7 to 4.2 GHz | at least 12 | 14.083 | dB | ss_hot | 14.083 | 16.048 | met |
+| S21 of the amplifier around the extracted core, least from 0.7 to 4.2 GHz | at least 12 | 14.099 | dB | ss_hot | 14.099 | 15.905 | met |
 <!-- end of results -->
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.

@@ -129,15 +129,17 @@ The supply range is 1.62 to 1.98 V and the temperature range is -40 to 85 C. Eve
 | ss_lowrc_hot | ss | 1.62 | 85 | low R, low C |
 | ff_lowv_cold | ff | 1.62 | -40 | low R, low C |
 | ff_highrc_cold | ff | 1.98 | -40 | high R, high C |
+| ss_highv_hot | ss | 1.98 | 85 | high R, high C |
+| tt_lowv_hot | tt | 1.62 | 85 | typical |
 
 ## Sign-off runs
 
-Every figure below comes from these runs. The runs do not record their commit, so the commit is taken from git when the datasheet is generated (48759d0), and the files that each run hashed into its report.json are compared with that tree. Any file listed as changed means that the figures belong to an earlier state of the design. The time of each report is that of its report.json file.
+Every figure below comes from these runs. The runs do not record their commit, so the commit is taken from git when the datasheet is generated (8ff7b31), and the files that each run hashed into its report.json are compared with that tree. Any file listed as changed means that the figures belong to an earlier state of the design. The time of each report is that of its report.json file.
 
 | Configuration | Report written | Verdict | Files hashed by the run | Changed since |
 |---|---|---|---|---|
-| signoff/lna.toml | 2026-12-25 00:39 UTC | OPEN | 69 | none |
-| signoff/lna_schematic.toml | 2026-12-25 00:40 UTC | PASS | 12 | none |
+| signoff/lna.toml | 2026-12-25 11:12 UTC | OPEN | 74 | none |
+| signoff/lna_schematic.toml | 2026-12-25 11:13 UTC | PASS | 12 | none |
 
 The rows of signoff/lna.toml are judged on the C-only extraction of lna_core, with the midpoint inductor and the interstage estimate of circuits/lna.spice around it, so their source is extracted. The rows of signoff/lna_schematic.toml need the schematic's devices and are judged on the schematic. Rows whose bench simulates the Verilog-A model have the model as source, and the control logic's rows have RTL or routed logic. Noise figures are small-signal estimates from .noise with a 50 ohm source at 290 K, and the noise of M1's gate resistance is added from its finger geometry.
 
@@ -155,6 +157,8 @@ Stage currents come from the op bench on the schematic (M1 for stage 1, M3 for s
 | ss_lowrc_hot | 8.15 | 10.63 | 1.06 | 19.84 | 19.76 | 32.0 |
 | ff_lowv_cold | 8.75 | 10.19 | 0.92 | 19.86 | 19.94 | 32.3 |
 | ff_highrc_cold | 9.52 | 7.62 | 0.69 | 17.83 | 17.91 | 35.5 |
+| ss_highv_hot | 8.95 | 7.69 | 0.79 | 17.42 | 17.34 | 34.3 |
+| tt_lowv_hot | 7.31 | 8.68 | 0.88 | 16.86 | 16.86 | 27.3 |
 
 ## Specification
 
@@ -162,70 +166,69 @@ Worst is the row's figure at the corner or sample given under Where, and Best th
 
 | Row | Limit | Worst | Where | Best | Unit | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| S21, least from 0.7 to 4.2 GHz, transistors | at least 12 | 10.442 | ff_hot | 17.206 | dB | unmet, out of reach | extracted | lna, sp |
-| S21, least from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at least 12 | 15.387 | tt sample 18 | 15.828 | dB | met | extracted | lna, sp |
-| noise figure, greatest from 0.7 to 4.2 GHz, 50 ohm source at 290 K, small-signal estimate from .noise, transistors | at most 4.5 | 6.5278 | ff_hot | 3.782 | dB | unmet, out of reach | extracted | lna, noise |
-| noise figure at 4.2 GHz less that at 2 GHz, small-signal estimate from .noise, transistors | at most 0.8 | 0.6435 | tt | 0.6435 | dB | met | extracted | lna, noise |
-| S11, greatest from 0.7 to 4.2 GHz, transistors | at most -6 | -4.4551 | ss_hot | -10.662 | dB | unmet, out of reach | extracted | lna, sp |
-| input 1 dB compression at 2.4 GHz, transient, transistors | at least -22 | -20.913 | ff_highrc_cold | -13.061 | dBm | met | extracted | lna, compression |
-| Rollett K, least from 10 MHz to 20 GHz, transistors | at least 1 | 6.6975 | ss_cold | 15.356 |  | met | extracted | lna, stability |
-| \|delta\|, greatest from 10 MHz to 20 GHz, transistors | at most 1 | 0.99685 | ff_cold | 0.99242 |  | met | extracted | lna, stability |
+| S21, least from 0.7 to 4.2 GHz, transistors | at least 12 | 10.37 | ff_hot | 17.154 | dB | unmet, out of reach | extracted | lna, sp |
+| S21, least from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at least 12 | 15.362 | tt sample 21 | 15.761 | dB | met | extracted | lna, sp |
+| noise figure, greatest from 0.7 to 4.2 GHz, 50 ohm source at 290 K, small-signal estimate from .noise, transistors | at most 4.5 | 6.5626 | ff_hot | 3.788 | dB | unmet, out of reach | extracted | lna, noise |
+| noise figure at 4.2 GHz less that at 2 GHz, small-signal estimate from .noise, transistors | at most 0.8 | 0.5519 | tt | 0.5519 | dB | met | extracted | lna, noise |
+| S11, greatest from 0.7 to 4.2 GHz, transistors | at most -6 | -4.8774 | ss_hot | -10.072 | dB | unmet, out of reach | extracted | lna, sp |
+| input 1 dB compression at 2.4 GHz, transient, transistors | at least -22 | -20.712 | ff_highrc_cold | -12.857 | dBm | met | extracted | lna, compression |
+| Rollett K, least from 10 MHz to 20 GHz, transistors | at least 1 | 6.3422 | ss_highv_hot | 15.294 |  | met | extracted | lna, stability |
+| \|delta\|, greatest from 10 MHz to 20 GHz, transistors | at most 1 | 0.99825 | ff_cold | 0.99547 |  | met | extracted | lna, stability |
 | supply power after start-up, from a transient, transistors | at most 34 | 33.491 | tt | 33.491 | mW | met | extracted | lna, function |
-| transient gain at 2.4 GHz after power-up, typical, transistors | at least 12 | 17.356 | tt | 17.356 | dB | met | extracted | lna, function |
-| transient gain at 2.4 GHz after power-up, every corner, transistors | at least 12 | 12.298 | ff_hot | 19.22 | dB | met | extracted | lna, function |
-| time from the end of the supply ramp until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.5223 | ss_cold ramp_us=1 | 0 | us | met | extracted | lna, function |
-| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.3556 | ss_cold | 1.5433 |  | met | extracted | lna, stages |
-| Rollett K of the output stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.0938 | ff_highrc_cold | 1.6245 |  | met | extracted | lna, stages |
-| cascade noise figure from chain correlation matrices against .noise, greatest difference at 2 and 4.2 GHz | at most 0.3 | 0.001749 | ss_lowrc_hot | 3.6e-05 | dB | met | extracted | lna, cascade |
-| Verilog-A model's S21 at 2.4 GHz against the transistors, typical | at most 0.5 | 0.1539 | tt | 0.1539 | dB | met | model | lna, model |
-| IIP3 at 2.4 GHz, two-tone on the Verilog-A model | at least -10 | -8.883 | tt | -8.883 | dBm | met (stretch) | model | lna, model |
-| noise figure at 4.2 GHz, small-signal estimate from .noise, typical, transistors | at most 3.5 | 4.7333 | tt | 4.7333 | dB | unmet (stretch) | extracted | lna, noise |
-| noise figure at 4.2 GHz with the midpoint inductor shorted, less that as built, transistors | at least 0.1 | -0.0402 | tt | -0.0402 | dB | unmet, out of reach | extracted | lna, noise |
-| midpoint inductor over the value of L = (C1 + C2)/(w^2 C1 C2) at 4 GHz, transistors | at least 0.95, at most 1.05 | 1.0083 | tt | 1.0083 |  | met | extracted | lna, stages |
-| S11, greatest from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at most -6 | -7.329 | tt sample 5 | -8.5043 | dB | met | extracted | lna, sp |
-| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, fixed-seed mismatch run at ss_hot, transistors | at least 1 | 1.3708 | ss_hot sample 5 | 1.385 |  | met | extracted | lna, stage1 |
-| Verilog-A model's own S21 at 2.4 GHz, fitted at each corner to the extracted transistors | at least 12 | 12.511 | ff_hot | 19.418 | dB | met | model | lna, model |
-| Verilog-A model's S21 in bypass at 2.4 GHz against the transistors in bypass, typical | at most 0.5 | 0.0242 | tt | 0.0242 | dB | met | model | lna, model |
-| S21, least from 0.7 to 4.2 GHz, at the corners where s21 is met, transistors | at least 12 | 13.54 | ff_lowv_cold | 17.206 | dB | met | extracted | lna, sp |
-| noise figure, greatest from 0.7 to 4.2 GHz, at the corners where nf is met, small-signal estimate from .noise, transistors | at most 4.5 | 4.3557 | ff_lowv_cold | 3.782 | dB | met | extracted | lna, noise |
-| S11, greatest from 0.7 to 4.2 GHz, at the corners where s11 is met, transistors | at most -6 | -6.6133 | ff_hot | -10.662 | dB | met | extracted | lna, sp |
-| S11, greatest from 0.7 to 4.2 GHz, at ss_cold, transistors | at most -6 | -5.8924 | ss_cold | -5.8924 | dB | unmet | extracted | lna, sp |
-| S21 in bypass, least from 0.7 to 4.2 GHz, transistors | at least -4 | -8.1382 | ss_lowrc_hot | -5.6558 | dB | unmet, out of reach | extracted | lna, bypass |
-| S21 in bypass, least from 0.7 to 4.2 GHz, aim, transistors | at least -3 | -8.1382 | ss_lowrc_hot | -5.6558 | dB | unmet (stretch) | extracted | lna, bypass |
-| S21 in bypass, least from 0.7 to 4.2 GHz, against its recorded floor, transistors | at least -8.5 | -8.1382 | ss_lowrc_hot | -5.6558 | dB | met | extracted | lna, bypass |
-| S11 in bypass, greatest from 0.7 to 4.2 GHz, transistors | at most -8 | -6.5231 | ff_highrc_cold | -6.7474 | dB | unmet, out of reach | extracted | lna, bypass |
-| S11 in bypass, greatest from 0.7 to 4.2 GHz, aim, transistors | at most -10 | -6.5231 | ff_highrc_cold | -6.7474 | dB | unmet (stretch) | extracted | lna, bypass |
-| input 1 dB compression in bypass at 2.4 GHz, transient, transistors | at least 0 | 9.118 | ss_hot | 12.697 | dBm | met | extracted | lna, bypass_compression |
-| supply current in bypass, from the mode-change transient after the amplifier has run, lna_ctrl co-simulated with the transistors | at most 0.1 | 0.03509 | ff_hot | 5e-05 | mA | met | extracted | lna, mode |
-| S21 with mute asserted and the amplifier running, greatest from 0.7 to 4.2 GHz, transistors | at most -12 | -19.483 | ss_hot | -24.033 | dB | met | extracted | lna, mute |
-| time from the end of the en edge until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.5037 | ss_cold en_edge_ns=1 | 2.035 | us | met | extracted | lna, enable |
-| time from the request to bypass until the supply current stays below 0.1 mA, lna_ctrl co-simulated with the transistors | at most 1 | 0.8234 | ff_hot | 0.4147 | us | met | extracted | lna, mode |
+| transient gain at 2.4 GHz after power-up, typical, transistors | at least 12 | 17.129 | tt | 17.129 | dB | met | extracted | lna, function |
+| transient gain at 2.4 GHz after power-up, every corner, transistors | at least 12 | 12.075 | ff_hot | 19.011 | dB | met | extracted | lna, function |
+| time from the end of the supply ramp until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.5238 | ss_cold ramp_us=1 | 0 | us | met | extracted | lna, function |
+| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.3161 | ss_highv_hot | 1.552 |  | met | extracted | lna, stages |
+| Rollett K of the output stage alone, least from 10 MHz to 20 GHz, transistors | at least 1 | 1.0937 | ff_highrc_cold | 1.6244 |  | met | extracted | lna, stages |
+| cascade noise figure from chain correlation matrices against .noise, greatest difference at 2 and 4.2 GHz | at most 0.3 | 0.004882 | tt_lowv_hot | 3.7e-05 | dB | met | extracted | lna, cascade |
+| Verilog-A model's S21 at 2.4 GHz against the transistors, typical | at most 0.5 | 0.1086 | tt | 0.1086 | dB | met | model | lna, model |
+| IIP3 at 2.4 GHz, two-tone on the Verilog-A model | at least -10 | -8.708 | tt | -8.708 | dBm | met (stretch) | model | lna, model |
+| noise figure at 4.2 GHz, small-signal estimate from .noise, typical, transistors | at most 3.5 | 4.7489 | tt | 4.7489 | dB | unmet (stretch) | extracted | lna, noise |
+| noise figure at 4.2 GHz with the midpoint inductor shorted, less that as built, transistors | at least 0.1 | -0.0397 | tt | -0.0397 | dB | unmet, out of reach | extracted | lna, noise |
+| midpoint inductor over the value of L = (C1 + C2)/(w^2 C1 C2) at 4 GHz, transistors | at least 0.95, at most 1.05 | 1.0155 | tt | 1.0155 |  | met | extracted | lna, stages |
+| S11, greatest from 0.7 to 4.2 GHz, fixed-seed mismatch run at typical, transistors | at most -6 | -8.0369 | tt sample 20 | -9.2612 | dB | met | extracted | lna, sp |
+| Rollett K of the input stage alone, least from 10 MHz to 20 GHz, fixed-seed mismatch run at ss_hot, transistors | at least 1 | 1.3764 | ss_hot sample 18 | 1.3915 |  | met | extracted | lna, stage1 |
+| Verilog-A model's own S21 at 2.4 GHz, fitted at each corner to the extracted transistors | at least 12 | 12.265 | ff_hot | 19.172 | dB | met | model | lna, model |
+| Verilog-A model's S21 in bypass at 2.4 GHz against the transistors in bypass, typical | at most 0.5 | 0.0235 | tt | 0.0235 | dB | met | model | lna, model |
+| S21, least from 0.7 to 4.2 GHz, at the corners where s21 is met, transistors | at least 12 | 13.414 | ff_lowv_cold | 17.154 | dB | met | extracted | lna, sp |
+| noise figure, greatest from 0.7 to 4.2 GHz, at the corners where nf is met, small-signal estimate from .noise, transistors | at most 4.5 | 4.4245 | ff_lowv_cold | 3.788 | dB | met | extracted | lna, noise |
+| S11, greatest from 0.7 to 4.2 GHz, at the corners where s11 is met, transistors | at most -6 | -6.08 | ss_highv_hot | -10.072 | dB | met | extracted | lna, sp |
+| S21 in bypass, least from 0.7 to 4.2 GHz, transistors | at least -4 | -8.0121 | ss_lowrc_hot | -5.5437 | dB | unmet, out of reach | extracted | lna, bypass |
+| S21 in bypass, least from 0.7 to 4.2 GHz, aim, transistors | at least -3 | -8.0121 | ss_lowrc_hot | -5.5437 | dB | unmet (stretch) | extracted | lna, bypass |
+| S21 in bypass, least from 0.7 to 4.2 GHz, against its recorded floor, transistors | at least -8.5 | -8.0121 | ss_lowrc_hot | -5.5437 | dB | met | extracted | lna, bypass |
+| S11 in bypass, greatest from 0.7 to 4.2 GHz, transistors | at most -8 | -6.9567 | ff_highrc_cold | -7.2504 | dB | unmet, out of reach | extracted | lna, bypass |
+| S11 in bypass, greatest from 0.7 to 4.2 GHz, aim, transistors | at most -10 | -6.9567 | ff_highrc_cold | -7.2504 | dB | unmet (stretch) | extracted | lna, bypass |
+| input 1 dB compression in bypass at 2.4 GHz, transient, transistors | at least 0 | 9.091 | ss_hot | 12.672 | dBm | met | extracted | lna, bypass_compression |
+| supply current in bypass, from the mode-change transient after the amplifier has run, lna_ctrl co-simulated with the transistors | at most 0.1 | 0.0351 | ff_hot | 5e-05 | mA | met | extracted | lna, mode |
+| S21 with mute asserted and the amplifier running, greatest from 0.7 to 4.2 GHz, transistors | at most -12 | -18.506 | ss_highv_hot | -24.128 | dB | met | extracted | lna, mute |
+| time from the end of the en edge until the supply current stays within 2 % of its final value, given only where the amplifier started, transistors | at most 10 | 6.5141 | ss_cold en_edge_ns=1 | 2.0447 | us | met | extracted | lna, enable |
+| time from the request to bypass until the supply current stays below 0.1 mA, lna_ctrl co-simulated with the transistors | at most 1 | 0.8331 | ff_hot | 0.4151 | us | met | extracted | lna, mode |
 | time from the request to high gain (or from reset) until the supply current stays within 2 % of its final value, greater of the two, lna_ctrl co-simulated with the transistors | at most 12 | 10.252 | ss_cold | 7.184 | us | met | extracted | lna, mode |
-| gain at 2.4 GHz at each mode's deadline against the same mode settled, greatest difference, lna_ctrl co-simulated with the transistors | at most 0.5 | 0.0364 | ss_cold | 0.0023 | dB | met | extracted | lna, mode |
-| peak to peak at rfin with no tone, from reset through both changes, lna_ctrl co-simulated with the transistors | at most 100 | 75.042 | ff_highrc_cold | 30.561 | mV | met | extracted | lna, mode |
+| gain at 2.4 GHz at each mode's deadline against the same mode settled, greatest difference, lna_ctrl co-simulated with the transistors | at most 0.5 | 0.0248 | ss_highv_hot | 0.0022 | dB | met | extracted | lna, mode |
+| peak to peak at rfin with no tone, from reset through both changes, lna_ctrl co-simulated with the transistors | at most 100 | 62.983 | ff_highrc_cold | 22.625 | mV | met | extracted | lna, mode |
 | failed checks of lna_ctrl against the testbench's reference and forbidden states, every case at 19.2 and 52 MHz, RTL | at most 0 | 0 | tt | 0 |  | met | RTL | lna, ctrl |
 | mode control logic, worst setup slack at 52 MHz, ss 1.60 V 100 C, 5 % derate, routed with max RC | at least 0 | 11.959 | tt | 11.959 | ns | met | routed logic | lna, flow |
 | mode control logic, worst hold slack, ff 1.95 V -40 C, 5 % derate, routed with min RC | at least 0 | 0.202 | tt | 0.202 | ns | met | routed logic | lna, flow |
 | mode control logic, detailed-route DRC, antenna and unrouted-net violations of the routed block | at most 0 | 0 | tt | 0 |  | met | routed logic | lna, flow |
 | least VDS - VDSAT of M1, M2 and M3 at the operating point, schematic | at least 0.1 | 0.1135 | ff_highrc_cold | 0.25455 | V | met | schematic | lna_schematic, op |
 | M3's current over its replica's, 20 by design, schematic | at least 19.6, at most 20.4 | 20.234 | ss_cold | 19.793 |  | met | schematic | lna_schematic, op |
-| sigma over mean of M3's current over its replica's on the fixed-seed mismatch run at typical, schematic | at most 0.03 | 0.0198 | tt, sigma/mean of 30 samples | 0.0198 |  | met | schematic | lna_schematic, op |
+| sigma over mean of M3's current over its replica's on the fixed-seed mismatch run at typical, schematic | at most 0.03 | 0.023257 | tt, sigma/mean of 30 samples | 0.023257 |  | met | schematic | lna_schematic, op |
 | shares of the noise budget against F - 1 from .noise, greatest difference at 2 and 4.2 GHz, schematic | at most 1 | 0 | tt | 0 | % | met | schematic | lna_schematic, budget |
-| phase of the midpoint current transfer at 4.2 GHz against 0.1 GHz, schematic | at least -45, at most 45 | -9.519 | ss_hot | -4.7692 | deg | met | schematic | lna_schematic, midpoint |
+| phase of the midpoint current transfer at 4.2 GHz against 0.1 GHz, schematic | at least -45, at most 45 | -9.5162 | ss_hot | -4.7698 | deg | met | schematic | lna_schematic, midpoint |
 | phase margin of M3's replica loop, broken for AC at the replica's gate, schematic | at least 60 | 68.95 | ss_cold | 104.92 | deg | met | schematic | lna_schematic, replica_loop |
 
 ## Figures at each corner
 
 These are the extracted core's figures from the same run.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_lowrc_hot | ff_lowv_cold | ff_highrc_cold |
-|---|---|---|---|---|---|---|---|---|
-| S21, least from 0.7 to 4.2 GHz (dB) | 15.67 | 14.08 | 15.89 | 16.05 | 10.44 | 13.69 | 13.54 | 17.21 |
-| S11, greatest from 0.7 to 4.2 GHz (dB) | -7.76 | -4.46 | -5.89 | -10.66 | -6.61 | -7.52 | -9.27 | -6.98 |
-| NF, greatest from 0.7 to 4.2 GHz (dB) | 4.73 | 5.96 | 4.16 | 3.91 | 6.53 | 5.92 | 4.36 | 3.78 |
-| input P1dB at 2.4 GHz (dBm) | -17.84 | -19.41 | -19.68 | -16.80 | -13.06 | -17.16 | -14.49 | -20.91 |
-| K, least from 10 MHz to 20 GHz | 7.72 | 7.36 | 6.70 | 9.03 | 15.36 | 9.48 | 11.57 | 7.09 |
-| transient gain at 2.4 GHz (dB) | 17.36 | 16.94 | 18.11 | 17.13 | 12.30 | 15.30 | 14.77 | 19.22 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_lowrc_hot | ff_lowv_cold | ff_highrc_cold | ss_highv_hot | tt_lowv_hot |
+|---|---|---|---|---|---|---|---|---|---|---|
+| S21, least from 0.7 to 4.2 GHz (dB) | 15.60 | 14.10 | 15.87 | 15.90 | 10.37 | 13.61 | 13.41 | 17.15 | 16.10 | 13.77 |
+| S11, greatest from 0.7 to 4.2 GHz (dB) | -8.56 | -4.88 | -6.49 | -9.30 | -7.19 | -8.25 | -10.07 | -7.67 | -6.08 | -6.53 |
+| NF, greatest from 0.7 to 4.2 GHz (dB) | 4.75 | 5.95 | 4.16 | 4.07 | 6.56 | 5.95 | 4.42 | 3.79 | 5.22 | 5.87 |
+| input P1dB at 2.4 GHz (dBm) | -17.66 | -19.26 | -19.51 | -16.54 | -12.86 | -16.94 | -14.21 | -20.71 | -19.63 | -17.49 |
+| K, least from 10 MHz to 20 GHz | 7.69 | 7.32 | 6.67 | 9.00 | 15.29 | 9.43 | 11.53 | 7.07 | 6.34 | 8.75 |
+| transient gain at 2.4 GHz (dB) | 17.13 | 16.76 | 17.90 | 16.87 | 12.07 | 15.07 | 14.52 | 19.01 | 18.35 | 15.78 |
 
 ## Plots
 
@@ -255,10 +258,10 @@ The Verilog-A model is judged by these rows of the table above:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| Verilog-A model's S21 at 2.4 GHz against the transistors, typical | at most 0.5 dB | 0.1539 dB | met |
-| IIP3 at 2.4 GHz, two-tone on the Verilog-A model | at least -10 dBm | -8.883 dBm | met (stretch) |
-| Verilog-A model's own S21 at 2.4 GHz, fitted at each corner to the extracted transistors | at least 12 dB | 12.511 dB | met |
-| Verilog-A model's S21 in bypass at 2.4 GHz against the transistors in bypass, typical | at most 0.5 dB | 0.0242 dB | met |
+| Verilog-A model's S21 at 2.4 GHz against the transistors, typical | at most 0.5 dB | 0.1086 dB | met |
+| IIP3 at 2.4 GHz, two-tone on the Verilog-A model | at least -10 dBm | -8.708 dBm | met (stretch) |
+| Verilog-A model's own S21 at 2.4 GHz, fitted at each corner to the extracted transistors | at least 12 dB | 12.265 dB | met |
+| Verilog-A model's S21 in bypass at 2.4 GHz against the transistors in bypass, typical | at most 0.5 dB | 0.0235 dB | met |
 
 The model also has the bypass state. Its bypass row compares the model's S21 in bypass at 2.4 GHz with the extracted core's at the same corner.
 
@@ -266,26 +269,26 @@ The model bench printed these figures at tt:
 
 | Figure | Value |
 |---|---|
-| s21_transistor_db | 17.4079 |
-| s21_model_db | 17.5618 |
-| s21_error_db | 0.1539 |
-| s21_band_error_db | 0.1539 |
-| ip1db_transistor_dbm | -17.836 |
-| ip1db_model_dbm | -17.746 |
-| nf_transistor_db | 4.0761 |
-| nf_model_db | 4.0761 |
-| nf_transistor_4g2_db | 4.6532 |
-| nf_model_4g2_db | 4.0761 |
-| iip3_dbm | -8.883 |
+| s21_transistor_db | 17.1761 |
+| s21_model_db | 17.2847 |
+| s21_error_db | 0.1086 |
+| s21_band_error_db | 0.1486 |
+| ip1db_transistor_dbm | -17.659 |
+| ip1db_model_dbm | -17.599 |
+| nf_transistor_db | 4.1698 |
+| nf_model_db | 4.1698 |
+| nf_transistor_4g2_db | 4.6687 |
+| nf_model_4g2_db | 4.1698 |
+| iip3_dbm | -8.708 |
 | iip3_level_dbm | -40.0 |
-| iip3_fundamental_slope | 0.982 |
-| iip3_im3_slope | 2.960 |
-| bypass_s21_transistor_db | -5.2435 |
-| bypass_s21_model_db | -5.2677 |
-| bypass_model_error_db | 0.0242 |
-| bypass_band_error_db | 0.0312 |
-| bypass_nf_transistor_db | 4.2536 |
-| bypass_nf_model_db | 4.6866 |
+| iip3_fundamental_slope | 0.983 |
+| iip3_im3_slope | 2.961 |
+| bypass_s21_transistor_db | -5.1947 |
+| bypass_s21_model_db | -5.2182 |
+| bypass_model_error_db | 0.0235 |
+| bypass_band_error_db | 0.0299 |
+| bypass_nf_transistor_db | 4.2196 |
+| bypass_nf_model_db | 4.6481 |
 
 The model is a behavioural two-port fitted at each corner to the extracted core: small signal from 0.5 to 6 GHz, compression at 2.4 GHz and white input noise fitted at 2.4 GHz, so its noise figure reads low at 4.2 GHz. It has no supply, bias or temperature of its own, and says nothing about stability out of band. doc/model.rst gives its equations and scope.
 
