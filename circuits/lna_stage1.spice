@@ -1,8 +1,9 @@
 .subckt lna_stage1 rfin s1_out lm_a lm_b vg2 vdd vss en
 
 * input coupling
-* 9 pF in six 30 by 25 um units, bottom plates on rfin. Its bottom plate loads rfin, and with
-* 14.6 pF S11 missed at the slow, hot corners; at 7.3 pF NF at 0.7 GHz passes 4.5 dB cold.
+* 9 pF in six 30 by 25 um units, bottom plates on rfin. The bottom plate loads rfin, so a larger
+* CIN costs S11 at the slow, hot corners, and a smaller one lifts NF at 0.7 GHz over 4.5 dB at
+* ff_lowv_cold.
 XCIN_1 g1 rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=25
 XCIN_2 g1 rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=25
 XCIN_3 g1 rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=25
