@@ -280,11 +280,11 @@ signoff/lna_schematic.toml, and "scratch copy" a copy of the project changed for
      - s11, nf and s21 are out of reach as whole rows, so a corner where they are met can regress with CI
        green.
      - serious
-     - Guard rows hold each at its met corners with the same limit: s21_met_corners (every corner but
-       ff_hot), nf_met_corners (the four cold ones) and s11_met_corners (every corner but ss_hot). The fault interstage_estimate_tenfold (the interstage wiring estimate
-       typed as 300 fF) loses S11 at tt (-5.67 dB), ff_hot (-5.26 dB) and ff_highrc_cold (-5.28 dB), where
-       s11 itself cannot fail, and names s11_met_corners (sp with --samples 0 on a patched copy, working tree
-       before commit 0b3cb5f).
+     - Guard rows hold each at its met corners with the same limit: s21_met_corners (every corner but ff_hot),
+       nf_met_corners (the four cold ones) and s11_met_corners (every corner but ss_hot). The fault
+       interstage_estimate_tenfold (the interstage wiring estimate typed as 300 fF) loses S11 at tt (-5.67
+       dB), ff_hot (-5.26 dB) and ff_highrc_cold (-5.28 dB), where s11 itself cannot fail, and names
+       s11_met_corners (sp with --samples 0 on a patched copy, working tree before commit 0b3cb5f).
      - spec check of signoff/lna.toml; fault interstage_estimate_tenfold (s11_met_corners)
    * - C1
      - The damping that stage 1 needs stops LM from resonating, and no row notices.

@@ -354,5 +354,5 @@ margin sat: taking CIN's 127 fF bottom plate off rfin was worth 0.93 dB at that 
 0.67 dB and M1's 44 fF of gate wiring 0.34 dB. Both crossings are now corners (ss_highv_hot and tt_lowv_hot),
 CIN is 9 pF in six units of 30 by 25 um (84 fF at rfin) and RF1 is 214 ohm, and S11 reads -6.08 and -6.53 dB
 there and -6.49 dB at ss_cold (spec check, working tree after commit dd395cc). The five attempts are in
-doc/attempts/s11_9_* to s11_13_*. A smaller CIN raises the noise figure at 0.7 GHz, and four 30 um units took
-ff_lowv_cold over 4.5 dB.
+doc/attempts/s11_9_* to s11_13_*. A smaller CIN raises the noise figure at 0.7 GHz: four 30 um units with
+RF1 at 214 ohm took ff_lowv_cold over 4.5 dB.

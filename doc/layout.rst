@@ -8,18 +8,19 @@ simulates. The midpoint inductor is not drawn; lm_a and lm_b come out on met5 at
 
 .. image:: layout.png
 
-The core is 2.13e5 um2 (`signoff run signoff/lna_core.toml` on the working tree after commit dd395cc). Stage 1 stands as one column at the upper left, from
-the bottom: CIN (six units of 30 by 25 um, rfin on its bottom-plate bus to the left edge), M1 with XHOLD and stage
-1's inverter nfet beside it, the damping resistor, M2, the four RD1 strips, a channel that carries top1, and
-the six supply headers XH1 in one row with the inverter's pfet, each of 20 um fingers. RF1 stands beside M1
-from the g1 bus to s1_out. Stage 2 is one row to its right with its arrays above it (CC, COUT and CF2, each
-with the plate that can take it toward the row), and rfout leaves on met5 at the right edge. The mute
-pull-down XMUTE sits between RS and M3, so that its drain joins the gate bus with the three resistor heads,
-and XH2 with stage 2's inverter stands in a pfet row just past RF2A, where a top2 track of the shared channel
-reaches RD2's foot. The RF nets run point to point on the upper metals. The bias core and the distribution
-fill the lower rows, behind a p+ substrate tie, with their nets on met4 tracks in channels under each row and
-met3 trunks at the left edge, and their new power-down devices sit at the ends of the rows of their own kind.
-s1_out and s2_in are labelled 7 um apart on the top edge, where the level above joins them.
+The core is 2.13e5 um2 (`signoff run signoff/lna_core.toml` on the working tree after commit dd395cc). Stage 1
+stands as one column at the upper left, from the bottom: CIN (six units of 30 by 25 um, rfin on its
+bottom-plate bus to the left edge), M1 with XHOLD and stage 1's inverter nfet beside it, the damping resistor,
+M2, the four RD1 strips, a channel that carries top1, and the six supply headers XH1 in one row with the
+inverter's pfet, each of 20 um fingers. RF1 stands beside M1 from the g1 bus to s1_out. Stage 2 is one row to
+its right with its arrays above it (CC, COUT and CF2, each with the plate that can take it toward the row),
+and rfout leaves on met5 at the right edge. The mute pull-down XMUTE sits between RS and M3, so that its drain
+joins the gate bus with the three resistor heads, and XH2 with stage 2's inverter stands in a pfet row just
+past RF2A, where a top2 track of the shared channel reaches RD2's foot. The RF nets run point to point on the
+upper metals. The bias core and the distribution fill the lower rows, behind a p+ substrate tie, with their
+nets on met4 tracks in channels under each row and met3 trunks at the left edge, and their new power-down
+devices sit at the ends of the rows of their own kind. s1_out and s2_in are labelled 7 um apart on the top
+edge, where the level above joins them.
 
 The bypass takes the space that was left free. S1 stands at the left under the rfin wire, which runs along
 its drain strap and takes it through one via stack, so rfin gains no wire of its own, and RGS1 stands on
